@@ -3,7 +3,8 @@
 PYTHON ?= python3
 CONFIG := signoff/rajah.toml
 
-.PHONY: all response unit test signoff caps crossings clean
+.PHONY: all response unit test signoff caps crossings clean sweeps offset-groups cm-mismatch loop-mismatch \
+	held-offset-caps settle-trim-codes
 
 all: test
 
@@ -26,6 +27,85 @@ signoff:
 # regenerate the capacitor arrays
 caps:
 	$(PYTHON) tools/caps.py
+
+# Sweeps outside CI
+# Each target leaves its runs under build/sweeps and its record in doc/. Override the counts for a short
+# trial, for example make offset-groups OFFSET_GROUP_SAMPLES=2.
+SWEEPS := sweeps/sweeps.toml
+SWEEP_OUT := build/sweeps
+SIM_JOBS ?= 2
+NETLISTS ?= spice
+TIME := /usr/bin/time -f "cpu %U %S"
+
+# signoff sim exits 1 when a row misses or a run fails, and 2 on a configuration error. A miss is a result
+# here, so status 1 goes on to the record step, which fails on any run that printed no figures.
+MISSES_ALLOWED = || [ $$? -eq 1 ] || exit 1
+
+# seed bases; signoff numbers a run's samples BASE*10000 + 1, 2, and so on
+SEED_OFFSET_GROUPS := 41
+SEED_CM_MISMATCH := 42
+SEED_LOOP_PILOT := 43
+SEED_LOOP_MISMATCH := 44
+CAP_DRIFT_SEEDS ?= 1 2 3 4 5 6 7 8 9 10 11 12
+
+OFFSET_GROUP_SAMPLES ?= 20
+CM_SAMPLES ?= 10
+LOOP_PILOT_SAMPLES ?= 20
+LOOP_SAMPLES ?= 200
+
+sweeps: offset-groups cm-mismatch loop-mismatch held-offset-caps settle-trim-codes crossings
+
+OFFSET_GROUPS_RUN = signoff sim $(SWEEPS) offset_groups --corner tt --samples $(OFFSET_GROUP_SAMPLES) \
+	--seed $(SEED_OFFSET_GROUPS) -D netlists=$(NETLISTS) -j $(SIM_JOBS) --out $(SWEEP_OUT)/offset-groups
+
+offset-groups:
+	$(OFFSET_GROUPS_RUN)
+	$(PYTHON) -m sweeps.plan offset-groups $(SWEEP_OUT)/offset-groups --command '$(strip $(OFFSET_GROUPS_RUN))'
+
+CM_RUN = for corner in slow_cold fast_hot; do signoff sim $(SWEEPS) cm_end --corner $$corner \
+	--samples $(CM_SAMPLES) --seed $(SEED_CM_MISMATCH) -j $(SIM_JOBS) --out $(SWEEP_OUT)/cm-mismatch/$$corner \
+	$(MISSES_ALLOWED); done
+
+cm-mismatch:
+	$(CM_RUN)
+	$(PYTHON) -m sweeps.plan cm-mismatch $(SWEEP_OUT)/cm-mismatch --command '$(strip $(CM_RUN))'
+
+LOOP_PILOT_RUN = for corner in tt slow_cold fast_cold fast_hot_low; do signoff sim $(SWEEPS) loop --corner $$corner \
+	--samples $(LOOP_PILOT_SAMPLES) --seed $(SEED_LOOP_PILOT) -j $(SIM_JOBS) --out $(SWEEP_OUT)/loop-pilot/$$corner \
+	$(MISSES_ALLOWED); done
+LOOP_RUN = signoff sim $(SWEEPS) loop --corner $$corner --samples $(LOOP_SAMPLES) --seed $(SEED_LOOP_MISMATCH) \
+	-j $(SIM_JOBS) --out $(SWEEP_OUT)/loop-mismatch $(MISSES_ALLOWED)
+
+# The per-sample time is the main run's CPU over its runs: the samples and the four rows' points.
+loop-mismatch:
+	$(LOOP_PILOT_RUN)
+	corner=$$($(PYTHON) -m sweeps.plan loop-point $(SWEEP_OUT)/loop-pilot) || exit 1; \
+	$(TIME) -o $(SWEEP_OUT)/loop-mismatch.time $(LOOP_RUN)
+	$(PYTHON) -m sweeps.plan loop-mismatch $(SWEEP_OUT)/loop-mismatch --pilot $(SWEEP_OUT)/loop-pilot \
+		--seconds $$(awk '/^cpu/ {print ($$2 + $$3) / ($(LOOP_SAMPLES) + 4)}' $(SWEEP_OUT)/loop-mismatch.time) \
+		--command '$(strip $(LOOP_PILOT_RUN)); $(strip $(LOOP_RUN))'
+
+CAP_DRIFT_RUN = JOBS=$(SIM_JOBS) tools/cap_drift.sh $(SWEEP_OUT)/held-offset-caps $(CAP_DRIFT_SEEDS)
+
+held-offset-caps:
+	$(CAP_DRIFT_RUN)
+	$(PYTHON) -m sweeps.plan held-offset-caps $(SWEEP_OUT)/held-offset-caps --command '$(strip $(CAP_DRIFT_RUN))'
+
+SETTLE_CODES_RUN = for point in slow_cold:0.95:0 fast_hot:1.3:70; do set -- $$(echo $$point | tr : " "); \
+	signoff sim $(SWEEPS) settle --corner $$1 --at vdd=$$2 --at temp=$$3 --at code=0,63 -j $(SIM_JOBS) \
+	--out $(SWEEP_OUT)/settle-trim-codes/$$1 $(MISSES_ALLOWED); done
+
+settle-trim-codes:
+	$(SETTLE_CODES_RUN)
+	$(PYTHON) -m sweeps.plan settle-trim-codes $(SWEEP_OUT)/settle-trim-codes --command '$(strip $(SETTLE_CODES_RUN))'
+
+CROSSINGS_RUN = for point in slow_cold:0.95:0 fast_hot_low:0.95:70 ss_passives_bcs:1.1:27 ff_passives_wcs:1.1:27; do \
+	set -- $$(echo $$point | tr : " "); signoff sim $(SWEEPS) clkgen trim_dac bias_op loop --corner $$1 \
+	--at vdd=$$2 --at temp=$$3 --schematic -j $(SIM_JOBS) --out $(SWEEP_OUT)/crossings/$$1 $(MISSES_ALLOWED); done
+
+crossings:
+	$(CROSSINGS_RUN)
+	$(PYTHON) -m sweeps.plan crossings $(SWEEP_OUT)/crossings --command '$(strip $(CROSSINGS_RUN))'
 
 clean:
 	rm -rf build

@@ -23,18 +23,29 @@ Rt3 t3s t3 10k
 Rt4 t4s t4 10k
 Rt5 t5s t5 10k
 
+* reset from a driver on the filter's own supply, released 2.7 cycles after the clock starts
+.param rst_end={clk_start+2.7u}
+Brst rsts 0 v=v(vddpin)*(1-min(1,max(0,(time-rst_end)/2n)))
+Rrst rsts rst 10k
+
 * filter inputs through 10 kOhm per side from sp and sn
 Rinp sp inp 10k
 Rinn sn inn 10k
 
-Xdut inp inn outp outn clk iref t0 t1 t2 t3 t4 t5 vddpin 0 rajah
+Xdut inp inn outp outn clk iref rst t0 t1 t2 t3 t4 t5 vddpin 0 rajah
 
 * supply pin ammeter
 Vidd vdd vddpin 0
 
-* next stage: 0.5 pF per side sampled on ph2 and shorted on ph1
+* next stage's own 0.2 V reference, decoupled like vcmi
+Vnextref nextrefs 0 0.2
+Rnextref nextrefs nextref 10k
+XCnextref nextref 0 cap_cmim w=28u l=28u
+
+* next stage: 0.5 pF per side sampled on ph2e and shorted on ph1
+* The plates open on ph2e, before SO3 turns off at the fall of ph2, as the filter's own Cf does.
 Xlp outp lp cap_cmim w=18u l=18u
 Xln outn ln cap_cmim w=18u l=18u
-XSlp lp xdut.ph2 xdut.vcmi 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSln ln xdut.ph2 xdut.vcmi 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSlp lp xdut.ph2e nextref 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSln ln xdut.ph2e nextref 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSlsh lp xdut.ph1 ln 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -80,7 +80,7 @@ def setup_so1():
         "",
         "* place the arrays, out3 and out2 off at VDD",
         "Xcaps1 xp xn vdd vdd vgp vgn cin_inp cin_inn cin_p cin_n cf_p cf_n cq_p cq_n caps_so1",
-        "Xcaps2 xp xn vdd vdd c3_p c3_n c4_p c4_n caps_so2",
+        "Xcaps2 xp xn vdd vdd vss c3_p c3_n c4_p c4_n caps_so2",
         "",
         "* short the input plates, filter inputs idle at vcmi behind 10 kOhm",
         "Rinp vcmi inp 10k",
@@ -127,11 +127,14 @@ def so3_loads(out_p, out_n):
         switch("cfpt", "cf_p", False, "vss"),
         switch("cfnt", "cf_n", False, "vss"),
         "",
-        "* load with the next stage sampling on ph2",
+        "* load with the next stage sampling on its own 0.2 V reference",
+        "Vnextref nextrefs vss 0.2",
+        "Rnextref nextrefs nextref 10k",
+        "XCnextref nextref vss cap_cmim w=28u l=28u",
         f"Xlp {out_p} lp cap_cmim w=18u l=18u",
         f"Xln {out_n} ln cap_cmim w=18u l=18u",
-        switch("lp", "lp", True, "vcmi"),
-        switch("ln", "ln", True, "vcmi"),
+        switch("lp", "lp", True, "nextref"),
+        switch("ln", "ln", True, "nextref"),
         switch("lsh", "lp", False, "ln"),
     ])
 
@@ -150,7 +153,7 @@ def setup_so2():
     lines = [".subckt loop_so2 xp xn yp yn cmx cmy vdd vss", common("vbt")]
     lines += [
         "* connect C3 and C4 to the virtual ground, out1 off at VDD",
-        "Xcaps2 vdd vdd xp xn c3_p c3_n c4_p c4_n caps_so2",
+        "Xcaps2 vdd vdd xp xn vdd c3_p c3_n c4_p c4_n caps_so2",
         switch("c3pr", "c3_p", False, "vcmi"),
         switch("c3nr", "c3_n", False, "vcmi"),
         switch("c3pt", "c3_p", True, "vgn"),

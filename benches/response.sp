@@ -2,6 +2,7 @@ rajah response bench: step and 5 kHz tone
 .include $ROOT/spice/rajah.sp
 .param code=32 clk_start=1u
 .include $ROOT/benches/fixture.sp
+.include $ROOT/benches/start.sp
 
 Vdd vdd 0 {vdd}
 

@@ -25,8 +25,10 @@ Rt5 t5s t5 10k
 
 Xdut t0 t1 t2 t3 t4 t5 trp trn itrim vdd 0 trim_dac
 
-* stand in for the input pair sources, 4 kOhm rppd to 0.6 V behind ammeters
-Vsrc src 0 0.6
+* stand in for the input pair sources, 4 kOhm rppd behind ammeters
+* The pair's sources sit near 0.70 V at ss, 0.95 V, 0 C, where the DAC has the least headroom.
+.param pair_source=0.70
+Vsrc src 0 {pair_source}
 XRp trp ap 0 rppd w=1u l=15.3u
 XRn trn an 0 rppd w=1u l=15.3u
 Vip ap src 0

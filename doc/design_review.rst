@@ -110,3 +110,76 @@ Second reading
      - ``step_mv`` is the largest of the 63 steps, computed from six bit weights measured on each sample by a DC run
        of the DAC with SO1.
      - ``trim`` bench and ``tests/test_measure_trim.py``.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was reviewed against its own CI run. Five serious cases (R1 to R5) and five smaller ones
+(R6 to R10) were found. The table gives each case, what was changed, and the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1. The untrimmed offset was four times its budget (17.1 mV sigma at the output), because 9.9 kOhm of
+       degeneration halved the pair's Gm and the small first-stage loads referred about 2.6 mV to the input.
+     - serious
+     - The degeneration is down to the 4.4 kOhm trim resistor. The pair is 60 um2 a side and the loads are a
+       diode and a cross device of 24 and 22 um2 a side. The second stage's offset now divides by a first-stage
+       gain near 20.
+     - The goal ``trim_range_in_sigma`` from the ``trim`` bench's 20 samples (CI), and ``make offset-groups``,
+       which mismatches one device group at a time (``doc/mismatch.md``).
+   * - R2. Every turn-on recharged the Miller capacitors by VDD/2, so the output common mode missed 30 mV at
+       100 ns.
+     - serious
+     - The Miller charge is kept across the off phase. Drain switches part the first-stage outputs from their
+       loads while off, the tail and the trim current run into the loads, and the pair's sources float. The
+       first stage turns on 10 to 40 ns after the output stage (``ond``). The tail is back at 4 uA.
+     - ``settle`` ``cm_error_mv`` at the 12 points (CI). The design failures met on the way are in
+       ``doc/failure-notes``.
+   * - R3. The output common mode rested on a one-finger replica driver with 3.75 mV of Vt sigma, scaled 1.08
+       for its drain voltage.
+     - serious
+     - The replica is built from the op-amp's own fingers (a quarter of the output stage) and the first-stage
+       replica from the real load devices. An amplifier sets ``vbn`` so that the replica's output sits at VDD/2,
+       so no scaling for drain voltage is left.
+     - ``settle`` ``cm_end_*_mv`` at the 12 points (CI) and ``make cm-mismatch`` on 10 seeds at ss, 0.95 V,
+       0 C and ff, 1.3 V, 70 C (``doc/mismatch.md``).
+   * - R4. SO3's virtual-ground common mode recovered from about 0.7 V over about 14 cycles, so ``startup``
+       missed for a second cause.
+     - serious
+     - A reset pin ``rst`` holds each virtual ground at ``vcmi`` in its own op-amp's on phase. The benches
+       drive it from the filter supply through 10 kOhm and release it 2.7 cycles after the clock starts.
+     - ``startup`` at the 12 points (CI), which prints each virtual ground's common mode at cycles 10 and 40.
+   * - R5. CI took 85 minutes on 8 cores.
+     - serious
+     - The sign-off runs ``reltol=5e-4`` with gear in place of ``reltol=1e-4``. The settings tried and what
+       each cost in accuracy are in ``doc/simulator-settings.md``. Trapezoidal integration was dropped because it
+       put 0.4 V spikes into the outputs of the repaired op-amp, and ``reltol=1e-3`` because runs stopped with a
+       time step too small.
+     - The README's CPU table and the CI wall time of the named run.
+   * - R6. The bench's next stage returned to the filter's own ``vcmi`` and sampled on ph2.
+     - minor
+     - The next stage has its own 0.2 V reference through 10 kOhm with its own decoupling, and samples on ph2e.
+     - ``benches/fixture.sp``; the ``loop`` bench's SO3 load uses the same reference.
+   * - R7. The outputs dipped to about 0.2 V on the falling edge of their phase, because the tail reached the
+       first-stage outputs before the source switches opened.
+     - minor
+     - Off, the tail goes to the loads, not to the first-stage outputs, and these float.
+     - ``settle`` judges the common mode up to 5 ns before each phase ends.
+   * - R8. The settle band was a fixed 0.5 mV.
+     - minor
+     - The band is 0.1% of each judged phase's own final value, and the tail is fitted from 250 ns.
+     - ``tests/test_measure_post.py``.
+   * - R9. SO3's offset weight is (C6 + Cc6)/C6, not 1.
+     - minor
+     - With SO2 at half gain the weights are 3 for each op-amp. The noise estimate carries them.
+     - ``measure/noise.py`` and its tests.
+   * - R10. The ``trim_dac`` bench held the steering outputs at 0.6 V.
+     - minor
+     - The bench holds them at 0.70 V, the pair's source voltage at ss, 0.95 V, 0 C.
+     - ``benches/trim_dac.sp``, run by hand at the crossings.

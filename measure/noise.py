@@ -12,16 +12,17 @@ ZERO_CELSIUS = 273.15
 CLOCK = 1e6
 BAND = (10.0, 10e3)
 
-# Each op-amp's input offset reaches the output with these DC weights (-3 Vos1 - 2 Vos2 + Vos3), and the
-# filter's DC gain is 1, so the same weights refer its low-frequency noise to the filter input.
-FACTORS = {"so1": 3.0, "so2": 2.0, "so3": 1.0}
+# Each op-amp's input offset reaches the output with a DC weight: (Cin + Cf + Cq)/Cf = 3 for SO1,
+# (Cq/Cf)(C3 + C4)/C3 = 3 for SO2 and (Cq/Cf)(C4/C3)(C6 + Cc6)/C6 = 3 for SO3. The filter's DC gain is 1,
+# so the same weights refer its low-frequency noise to the filter input.
+FACTORS = {"so1": 3.0, "so2": 3.0, "so3": 3.0}
 
 # switched pairs by their arrays, one side each
 PAIRS = {
     "cin": ("cinp",),
     "cf": ("cfp",),
     "cq": ("cqp",),
-    "c3": ("c3p",),
+    "c3": ("c3p", "cc3p"),
     "c4": ("c4p",),
     "c6": ("c6p", "cc6p"),
 }

@@ -37,6 +37,34 @@ def summary(offsets):
     return drift, sigma, float(np.std(list(drift.values()), ddof=1))
 
 
+def write_summary(path, offsets, drift):
+    """Write one row per seed: seed, offset at each supply and drift, all in mV."""
+    lines = ["seed,offset_1v1_mv,offset_1v3_mv,drift_mv"]
+    for seed, pair in offsets.items():
+        lines.append(f"{seed},{pair['1.1']:.6f},{pair['1.3']:.6f},{drift[seed]:.6f}")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_summary(path):
+    """Return {seed: {supply: mV}} from a summary written by write_summary."""
+    rows = [line.split(",") for line in pathlib.Path(path).read_text().splitlines() if line.strip()]
+    if not rows or rows[0] != ["seed", "offset_1v1_mv", "offset_1v3_mv", "drift_mv"]:
+        raise MeasureError(f"{path}: not an offset drift summary")
+    offsets = {}
+    for row in rows[1:]:
+        if len(row) != 4:
+            raise MeasureError(f"{path}: row {','.join(row)} has {len(row)} fields")
+        seed, low, high, drift = row
+        if seed in offsets:
+            raise MeasureError(f"{path}: seed {seed} appears twice")
+        offsets[seed] = {"1.1": wave.finite(low, f"seed {seed} at 1.1 V"),
+                         "1.3": wave.finite(high, f"seed {seed} at 1.3 V")}
+        if not math.isclose(offsets[seed]["1.3"] - offsets[seed]["1.1"], wave.finite(drift, f"seed {seed} drift"),
+                            abs_tol=1e-5):
+            raise MeasureError(f"{path}: seed {seed} drift does not match its offsets")
+    return offsets
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) < 3:
@@ -52,6 +80,7 @@ def main(argv=None):
                 offsets[seed][supply] = settled(path, float(supply))
                 print(f"seed {seed}, {supply} V: {offsets[seed][supply]:+.3f} mV", file=sys.stderr)
         drift, sigma, drift_sigma = summary(offsets)
+        write_summary(root / "summary.csv", offsets, drift)
     except (MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -13,8 +13,8 @@ WEIGHT_CODES = tuple(1 << bit for bit in range(BITS))
 CODES = (0,) + WEIGHT_CODES + (31,)
 MIDDLE = 2 ** (BITS - 1)
 
-# SO1 sees (Cin + Cf + Cq)/Cf = (3.875 + 3.75 + 3.75)/3.75 from its input to the filter output, inverted.
-OUTPUT_GAIN = -(3.875 + 3.75 + 3.75) / 3.75
+# SO1 sees (Cin + Cf + Cq)/Cf = (4.0625 + 4 + 4)/4 from its input to the filter output, inverted.
+OUTPUT_GAIN = -(4.0625 + 4 + 4) / 4
 
 POINT = re.compile(r"^trim_point\s+(\S+)\s+(.*)$")
 FIELDS = ("vid", "vod", "voc")

@@ -8,13 +8,13 @@
 * reference diode, 1 uA in
 XMn0 iref iref vss vss sg13_lv_nmos w=4u l=4u ng=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* vbt, 1 uA, an eighth of the op-amp tail
-XMn1 vbt iref vss vss sg13_lv_nmos w=4u l=4u ng=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMpt vbt vbt vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* vbt, 0.5 uA in one finger of the op-amp tail
+XMn1 vbt iref vss vss sg13_lv_nmos w=2u l=4u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMpt vbt vbt vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* vbt1, 0.875 uA; SO1's tail then gives 7 uA and the trim DAC's 63 units of iref/64 the rest
-XMn2 vbt1 iref vss vss sg13_lv_nmos w=3.5u l=4u ng=7 as=1.19p ad=1.19p ps=7.68u pd=7.68u
-XMpt1 vbt1 vbt1 vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* vbt1, 0.375 uA in one tail finger; SO1's tail then gives 3 uA and the trim DAC's 63 units of iref/64 the rest
+XMn2 vbt1 iref vss vss sg13_lv_nmos w=1.5u l=4u ng=3 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMpt1 vbt1 vbt1 vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * vbp, 1.75 uA in one finger of the output source
 XMn3 vbp iref vss vss sg13_lv_nmos w=7u l=4u ng=14 as=2.38p ad=2.38p ps=14.68u pd=14.68u
@@ -28,24 +28,36 @@ XMu itrim itrim vdd vdd sg13_lv_pmos w=32u l=16u ng=16 as=10.9p ad=10.9p ps=64.7
 XMpc vcmi vbt vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XRc vcmi vss vss rppd w=0.5u l=190u
 
-* first-stage replica: the load's diode and cross device, both diode-connected, at one side's share of the tail
-XMpo o1r vbt vdd vdd sg13_lv_pmos w=16u l=2u ng=8 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMo1d o1r o1r vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMo1x o1r o1r vss vss sg13_lv_nmos w=1.5u l=2u as=0.51p ad=0.51p ps=4.02u pd=4.02u
+* first-stage replica: one side of the op-amp at balance, its diode and cross device both diode-connected
+XMpo o1r vbt vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMlso o1r vdd dr vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMldo dr dr vss vss sg13_lv_nmos w=3u l=8u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMlxo dr dr vss vss sg13_lv_nmos w=2.7u l=8u as=0.92p ad=0.92p ps=6.08u pd=6.08u
 
-* output-stage replica at a quarter; its diode-connected sink makes vbn
-* The nMOS are 1.08x their share because they sit at vbn (about 0.35 V) where the op-amp's sit at VDD/2,
-* where drain-induced lowering gives more current. This leaves 1.5 uA or less of imbalance at VDD/2 over
-* tt 1.1 V 27 C, ss 0.95 V 0 C and ff 1.3 V 70 C (operating points with the outputs held at VDD/2).
-XMpr vbn vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMdr vbn o1r csr vss sg13_lv_nmos w=1.08u l=1u as=0.41p ad=0.41p ps=3.08u pd=3.08u
-XMkr vbn vbn csr vss sg13_lv_nmos w=1.62u l=2u ng=2 as=0.61p ad=0.61p ps=4.28u pd=4.28u
+* output-stage replica at a quarter, from the op-amp's own fingers
+* An amplifier sets vbn so that the replica's output sits at VDD/2, where the op-amp's outputs sit. A
+* diode-connected sink would hold it near 0.3 V instead, and the drivers' drain-induced lowering at L = 1 um
+* would then put the outputs about 0.2 V low.
+XMpr rx vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMdr rx o1r csr vss sg13_lv_nmos w=1.1u l=1u ng=2 as=0.37p ad=0.37p ps=2.88u pd=2.88u
+XMkr rx vbn csr vss sg13_lv_nmos w=1.5u l=1u ng=2 as=0.51p ad=0.51p ps=4.02u pd=4.02u
 XMswr csr vdd vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
+* VDD/2 from two equal pMOS diodes, each with its well on its own source
+XMhu half half vdd vdd sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMhl vss vss half half sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* replica amplifier, 0.5 uA from one tail finger; rx above VDD/2 raises vbn
+XMat at vbt vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMap am rx at at sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMan vbn half at at sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMam am am vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMao vbn am vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * decoupling
-* The reference node gets a capacitor too: without it the whole filter's transient stopped with a time step
-* too small on iref at an SO1 turn-off edge (tt, 1.3 V, 0 C).
-XCiref iref vss cap_cmim w=10u l=10u
+* The reference node gets 0.6 pF: with 0.15 pF the whole filter's transient stopped with a time step too
+* small on iref a few ns after a clock edge (settle bench, ss, 0.95 V, 0 C and 70 C, trapezoidal).
+XCiref iref vss cap_cmim w=20u l=20u
 XCvbn vbn vss cap_cmim w=20u l=20u
 XCvcmi vcmi vss cap_cmim w=28u l=28u
 XCvbp vdd vbp cap_cmim w=14u l=14u

@@ -142,12 +142,12 @@ XMPlqbb ph2d_qb ph2d_q lqb_m vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0
 XMNlqba ph2d_qb req2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNlqbb ph2d_qb ph2d_q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* drive ph2d rail to rail for 0.3 pF
+* drive ph2d rail to rail for 1.1 pF (Cc3 and Cc6)
 XMPdda ph2d_a ph2d_qb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMNdda ph2d_a ph2d_qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPddb ph2d_b ph2d_a vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XMNddb ph2d_b ph2d_a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPddc ph2d ph2d_b vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMNddc ph2d ph2d_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPddb ph2d_b ph2d_a vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2 as=1.632p ad=1.632p ps=10.96u pd=10.96u
+XMNddb ph2d_b ph2d_a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPddc ph2d ph2d_b vdd vdd sg13_lv_pmos w=18u l=0.13u ng=4 as=6.12p ad=6.12p ps=38.72u pd=38.72u
+XMNddc ph2d ph2d_b vss vss sg13_lv_nmos w=7.2u l=0.13u ng=2 as=2.45p ad=2.45p ps=15.88u pd=15.88u
 
 .ends clkgen

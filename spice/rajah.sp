@@ -1,6 +1,6 @@
 * rajah filter top
 
-.subckt rajah inp inn outp outn clk iref t0 t1 t2 t3 t4 t5 vdd vss
+.subckt rajah inp inn outp outn clk iref rst t0 t1 t2 t3 t4 t5 vdd vss
 
 * clocks and bias
 Xclk clk ph1 ph1b ph1e ph2 ph2b ph2e ph2d vdd vss clkgen
@@ -15,7 +15,7 @@ Xso3 vg3p vg3n outp outn ph2 ph2b ph1e trp3 trn3 vbt vbp vbn vdd vss so_opamp
 
 * capacitor arrays
 Xcaps1 out1p out1n outp outn vg1p vg1n cin_inp cin_inn cin_p cin_n cf_p cf_n cq_p cq_n caps_so1
-Xcaps2 out1p out1n out2p out2n c3_p c3_n c4_p c4_n caps_so2
+Xcaps2 out1p out1n out2p out2n ph2d c3_p c3_n c4_p c4_n caps_so2
 Xcaps3 out2p out2n outp outn ph2d c6_p c6_n vg3p vg3n caps_so3
 
 * Every switch is an nMOS whose gate is a phase line and whose lower terminal sits near vcmi,
@@ -61,6 +61,19 @@ XSc6pr c6_p ph1 vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 XSc6nr c6_n ph1 vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSc6pt c6_p ph2 vg3p vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSc6nt c6_n ph2 vg3n vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Reset holds each virtual ground at vcmi, but only in its own op-amp's on phase: there the outputs sit
+* at VDD/2 and Cint takes the charge it carries in use, where an off-phase reset would leave it VDD/2 short.
+* The rst switch comes first, so that with rst low no phase switch joins the two virtual grounds.
+XSr1p vg1p rst rs1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSr1n vg1n rst rs1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSr1 rs1 ph1 vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSr2p vg2p rst rs2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSr2n vg2n rst rs2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSr2 rs2 ph2 vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSr3p vg3p rst rs3 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSr3n vg3n rst rs3 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSr3 rs3 ph2 vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire loads
 XWout1p out1p vss cparasitic c=30f

@@ -2,63 +2,99 @@
 
 .subckt so_opamp inp inn outp outn on onb hold trp trn vbt vbp vbn vdd vss
 
-* tail, 8 uA, sixteen fingers against the bias diode's two
-* The tail current recharges the Miller capacitors by VDD/2 at every turn-on, so it is set by the 100 ns
-* common-mode limit; the degeneration below brings gm back to the bandwidth budget.
-XMtail tail vbt vdd vdd sg13_lv_pmos w=32u l=2u ng=16 as=10.9p ad=10.9p ps=64.7u pd=64.7u
-* tail to the pair while on, into the loads while off
-XMton tsrc onb tail vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMtoffp o1p on tail vdd sg13_lv_pmos w=2u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtoffn o1n on tail vdd sg13_lv_pmos w=2u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* tail, 4 uA in eight fingers of the vbt diode's finger
+XMtail tail vbt vdd vdd sg13_lv_pmos w=16u l=2u ng=8 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
-* degeneration in two parts; the trim current enters at the tap
-* 3.9 kOhm from tail to tap sets the step: 2 x 15.6 nA x 3.9 kOhm = 0.12 mV at the input, about 0.5 mV at the
-* filter output with the measured unit current. The 6 kOhm below the tap brings the pair's gm at 4 uA back
-* to the bandwidth budget.
-XRdp tsrc trp vss rppd w=1u l=15u
-XRdn tsrc trn vss rppd w=1u l=15u
-XRsp trp srcp vss rppd w=1u l=23u
-XRsn trn srcn vss rppd w=1u l=23u
+* delayed turn-on for the first stage
+* ond rises about 20 ns after on and falls with it. Until then the first stage stays off and its outputs
+* float, so the drivers bring the outputs down on the Miller charge alone.
+XMd1p d1 onb vdd vdd sg13_lv_pmos w=0.3u l=3u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMd1n d1 onb vss vss sg13_lv_nmos w=0.3u l=3u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMd2p d2 d1 vdd vdd sg13_lv_pmos w=0.3u l=3u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMd2n d2 d1 vss vss sg13_lv_nmos w=0.3u l=3u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMd3p late d2 vdd vdd sg13_lv_pmos w=0.3u l=3u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMd3n late d2 vss vss sg13_lv_nmos w=0.3u l=3u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMgap ondb on vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMgbp ondb late vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMgan ondb on gm vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMgbn gm late vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMgip ond ondb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMgin ond ondb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* input pair in its own well on tsrc, weak inversion at 4 uA, 18 um2 each
-XM1 o1p inp srcp tsrc sg13_lv_pmos w=12u l=1.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XM2 o1n inn srcn tsrc sg13_lv_pmos w=12u l=1.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* tail and trim currents to the pair while on, to the loads while off
+* Off, the loads keep their operating point behind open load switches, the pair's sources float, and the
+* first-stage outputs ride with the outputs through Cc, so that the Miller charge outlasts the off phase.
+XMton tsrc ondb tail vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtoffp dp ond tail vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtoffn dn ond tail vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtrp sp ondb trp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtrn sn ondb trn vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtrdp dp ond trp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtrdn dn ond trn vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* loads: diode plus a cross pair at 0.75 of its width
-* Short, narrow loads in moderate inversion keep the diode's gm low against the pair's and add little capacitance
-* to o1, the Miller node, whose load sets the second pole.
-XMd1 o1p o1p vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMd2 o1n o1n vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMx1 o1p o1n vss vss sg13_lv_nmos w=1.5u l=2u as=0.51p ad=0.51p ps=4.02u pd=4.02u
-XMx2 o1n o1p vss vss sg13_lv_nmos w=1.5u l=2u as=0.51p ad=0.51p ps=4.02u pd=4.02u
+* trim resistors; the trim current enters below them
+* The input offset moves by the steered current times Rd, so 4.6 kOhm gives 2 x 15.6 nA x 4.6 kOhm =
+* 0.14 mV a step at the input, 0.43 mV at the filter output.
+XRdp tsrc sp vss rppd w=1u l=17.8u
+XRdn tsrc sn vss rppd w=1u l=17.8u
 
-* output sources, never switched, 14 uA each, eight fingers of the vbp diode, two in the replica
-XMsp outp vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XMsn outn vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+* tail node capacitor
+* Off, the floating pair sources follow the virtual grounds up through the pair's gate capacitance and rose
+* 0.25 V above VDD at ss, 0.95 V, 0 C, into the tail switch's drain junction. 0.29 pF holds them under VDD.
+XCtsrc tsrc vss cap_cmim w=14u l=14u
 
-* drivers, four fingers against the replica's one (scaled for drain voltage)
-XMdrp outp o1p csp vss sg13_lv_nmos w=4u l=1u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMdrn outn o1n csn vss sg13_lv_nmos w=4u l=1u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* input pair in its own well on tsrc, weak inversion at 2 uA, 60 um2 each for matching
+XMpairp o1p inp sp tsrc sg13_lv_pmos w=40u l=1.5u ng=4 as=10.2p ad=10.2p ps=50.72u pd=50.72u
+XMpairn o1n inn sn tsrc sg13_lv_pmos w=40u l=1.5u ng=4 as=10.2p ad=10.2p ps=50.72u pd=50.72u
+
+* loads: diode plus a cross pair at 0.9 of its width, 42 um2 a side at low gm/I for matching
+XMldp dp dp vss vss sg13_lv_nmos w=3u l=8u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMldn dn dn vss vss sg13_lv_nmos w=3u l=8u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMlxp dp dn vss vss sg13_lv_nmos w=2.7u l=8u as=0.92p ad=0.92p ps=6.08u pd=6.08u
+XMlxn dn dp vss vss sg13_lv_nmos w=2.7u l=8u as=0.92p ad=0.92p ps=6.08u pd=6.08u
+
+* load switches, open while off
+XMlsp o1p ond dp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlsn o1n ond dn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* output sources, never switched, 14 uA each, eight fingers of the vbp diode
+XMsrcp outp vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XMsrcn outn vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+
+* drivers, eight fingers against the replica's two
+XMdrp outp o1p csp vss sg13_lv_nmos w=4.4u l=1u ng=8 as=1.5p ad=1.5p ps=10.48u pd=10.48u
+XMdrn outn o1n csn vss sg13_lv_nmos w=4.4u l=1u ng=8 as=1.5p ad=1.5p ps=10.48u pd=10.48u
 
 * common-mode sinks, eight fingers against the replica's two
-XMkp outp cmfb csp vss sg13_lv_nmos w=6u l=2u ng=8 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMkn outn cmfb csn vss sg13_lv_nmos w=6u l=2u ng=8 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMkp outp cmfb csp vss sg13_lv_nmos w=6u l=1u ng=8 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMkn outn cmfb csn vss sg13_lv_nmos w=6u l=1u ng=8 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * source switches; off, the outputs rail to VDD
 XMswp csp on vss vss sg13_lv_nmos w=10u l=0.13u ng=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMswn csn on vss vss sg13_lv_nmos w=10u l=0.13u ng=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* Miller compensation, 0.3 pF, with 31 kOhm rppd nulling resistors that put the zero under the second pole
-XRzp o1p mzp vss rppd w=1u l=120u
-XRzn o1n mzn vss rppd w=1u l=120u
+* Miller compensation, 0.67 pF, with 35 kOhm rppd nulling resistors that put the zero under the second pole
+* Nine units keep SO3's phase margin near 60 deg at ff, 1.3 V, 0 C, where the first stage is fastest.
+XRzp o1p mzp vss rppd w=1u l=135u
+XRzn o1n mzn vss rppd w=1u l=135u
 XCcp0 mzp outp cap_cmim w=7u l=7u
 XCcp1 mzp outp cap_cmim w=7u l=7u
 XCcp2 mzp outp cap_cmim w=7u l=7u
 XCcp3 mzp outp cap_cmim w=7u l=7u
+XCcp4 mzp outp cap_cmim w=7u l=7u
+XCcp5 mzp outp cap_cmim w=7u l=7u
+XCcp6 mzp outp cap_cmim w=7u l=7u
+XCcp7 mzp outp cap_cmim w=7u l=7u
+XCcp8 mzp outp cap_cmim w=7u l=7u
 XCcn0 mzn outn cap_cmim w=7u l=7u
 XCcn1 mzn outn cap_cmim w=7u l=7u
 XCcn2 mzn outn cap_cmim w=7u l=7u
 XCcn3 mzn outn cap_cmim w=7u l=7u
+XCcn4 mzn outn cap_cmim w=7u l=7u
+XCcn5 mzn outn cap_cmim w=7u l=7u
+XCcn6 mzn outn cap_cmim w=7u l=7u
+XCcn7 mzn outn cap_cmim w=7u l=7u
+XCcn8 mzn outn cap_cmim w=7u l=7u
 
 * common-mode feedback: sense Cs from each output, level shift Cls = Cs from on
 * Cls VDD / 2Cs moves the output common mode down by VDD/2 at turn-on.
@@ -68,8 +104,9 @@ XCsn0 cmfb outn cap_cmim w=7u l=7u
 XCsn1 cmfb outn cap_cmim w=7u l=7u
 XCls0 cmfb on cap_cmim w=7u l=7u
 XCls1 cmfb on cap_cmim w=7u l=7u
-* The sinks' gate-drain capacitance adds to Cs, so Cls gets about 17 fF more to keep the full VDD/2 shift (tt and ss, 0.95 V to 1.1 V).
-XCls2 cmfb on cap_cmim w=3.4u l=3.4u
+* The sinks' gate-drain capacitance adds to Cs, so Cls gets about 10 fF more, which centres the output
+* common mode at the phase ends within about 10 mV of VDD/2 over the 12 points (settle bench).
+XCls2 cmfb on cap_cmim w=2.6u l=2.6u
 
 * hold cmfb at vbn while off; sized for its small overdrive at ss, 0 C, 0.95 V
 XMhold cmfb hold vbn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

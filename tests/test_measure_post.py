@@ -61,10 +61,13 @@ def phase_wave(t, clock_start, stop, kind, supply):
 
 
 def amplifier(t, spans, finals, tau, cm_offsets, cm_tau=10e-9):
-    """Return p and n of an op-amp that settles exponentially in its spans and sits at VDD elsewhere."""
+    """Return p and n of an op-amp that settles exponentially in its spans and sits at VDD elsewhere.
+
+    tau is one time constant for every span or a sequence of one a span."""
     positive = np.full(len(t), VDD)
     negative = np.full(len(t), VDD)
-    for (start, end), final, offset in zip(spans, finals, cm_offsets):
+    taus = np.broadcast_to(np.asarray(tau, dtype=float), (len(spans),))
+    for (start, end), final, tau, offset in zip(spans, finals, taus, cm_offsets):
         inside = (t >= start) & (t < end)
         elapsed = t[inside] - start
         differential = final * (1 - np.exp(-elapsed / tau))
@@ -224,14 +227,16 @@ SETTLE_STOP = 77e-6
 
 
 def settle_finals(count, reach_cycle):
-    """Return final values: small before reach_cycle, then full scale with alternating sign."""
+    """Return final values: small before reach_cycle, then full scale of 0.45 V and 0.9 V in turn, with the
+    sign reversed 5 cycles later."""
     finals = np.full(count, 0.3)
-    finals[reach_cycle:] = 0.5
-    finals[reach_cycle + 5:] = -0.5
+    finals[reach_cycle:] = np.where(np.arange(reach_cycle, count) % 2, 0.9, 0.45)
+    finals[reach_cycle + 5:] *= -1
     return finals
 
 
 def write_settle(path, taus, offsets, reach=(30, 30, 62), early_tau=120e-9, early_offset=0.1):
+    """Write a settle run; taus and offsets hold one entry an op-amp, each a number or one value a cycle."""
     clock_start = 1e-6
     t = time_grid(clock_start, SETTLE_STOP, 2e-9)
     columns = {"time": t,
@@ -241,12 +246,17 @@ def write_settle(path, taus, offsets, reach=(30, 30, 62), early_tau=120e-9, earl
     for index, kind in enumerate(("ph1", "ph2", "ph2")):
         spans = on_spans(clock_start, SETTLE_STOP, kind)
         finals = settle_finals(len(spans), reach[index])
-        cm_offsets = np.full(len(spans), offsets[index])
+
+        # SO2 swings half as far as SO1 and SO3
+        if index == 1:
+            finals = 0.5 * finals
+        tau = np.broadcast_to(np.asarray(taus[index], dtype=float), (len(spans),))
+        cm_offsets = np.array(np.broadcast_to(np.asarray(offsets[index], dtype=float), (len(spans),)))
 
         # Make cycles before 10 settle slowly at full scale with a large common-mode error: they must be ignored.
         finals[:10] = 0.5
         cm_offsets[:10] = early_offset
-        positive, negative = amplifier(t, spans[10:], finals[10:], taus[index], cm_offsets[10:])
+        positive, negative = amplifier(t, spans[10:], finals[10:], tau[10:], cm_offsets[10:])
         early_p, early_n = amplifier(t, spans[:10], finals[:10], early_tau, cm_offsets[:10])
         early = t < spans[10][0]
         positive[early], negative[early] = early_p[early], early_n[early]
@@ -269,10 +279,13 @@ def test_settle_picks_the_worst_op_amp(tmp_path, monkeypatch, capsys, taus, offs
     status, figures, log = run_post(settle, tmp_path, monkeypatch, capsys)
     assert status == 0, log
 
-    # Small phases (0.3 V) settle slower but are not judged, so the time is tau ln(0.5 V / 0.5 mV).
+    # The band is 0.1% of each phase's own final value, so every judged phase of 0.45 V or 0.9 V exits it
+    # at tau ln(1000). A fixed 0.5 mV band would give tau ln(900) and tau ln(1800), and twice the band
+    # tau ln(500). Small phases (0.3 V) settle slower but are not judged.
     for index, amplifier_name in enumerate(("so1", "so2", "so3")):
         assert figures[f"settle_{amplifier_name}_ns"] == pytest.approx(taus[index] * math.log(1000) * 1e9, abs=0.5)
         assert figures[f"cm_error_{amplifier_name}_mv"] == pytest.approx(expected_cm(offsets[index]), abs=0.01)
+        assert figures[f"cm_end_{amplifier_name}_mv"] == pytest.approx(1e3 * offsets[index], abs=0.01)
     assert figures["settle_ns"] == pytest.approx(figures[f"settle_{worst}_ns"])
     assert figures["settle_ns"] == pytest.approx(45e-9 * math.log(1000) * 1e9, abs=0.5)
     assert figures["cm_error_mv"] == pytest.approx(20.0, abs=0.01)
@@ -281,6 +294,66 @@ def test_settle_picks_the_worst_op_amp(tmp_path, monkeypatch, capsys, taus, offs
     assert figures["phases_so1"] == 46
     assert figures["phases_so2"] == 45
     assert figures["phases_so3"] == 13
+
+
+@pytest.mark.parametrize("slow_cycle", [35, 68])
+def test_settle_picks_the_slowest_phase(tmp_path, monkeypatch, capsys, slow_cycle):
+    # One 60 ns phase among 30 ns ones, early or late in the run
+    taus = np.full(76, 30e-9)
+    taus[slow_cycle] = 60e-9
+    write_settle(str(tmp_path / "settle.txt"), (30e-9, taus, 30e-9), (0.0, 0.0, 0.0))
+    status, figures, log = run_post(settle, tmp_path, monkeypatch, capsys)
+    assert status == 0, log
+    assert figures["settle_so2_ns"] == pytest.approx(60e-9 * math.log(1000) * 1e9, abs=0.5)
+    assert figures["settle_so1_ns"] == pytest.approx(30e-9 * math.log(1000) * 1e9, abs=0.5)
+    assert figures["settle_ns"] == pytest.approx(figures["settle_so2_ns"])
+
+
+@pytest.mark.parametrize("final", [0.8, -0.45])
+def test_settling_band_follows_the_final_value(final):
+    tau = 40e-9
+    t = np.arange(0, 500e-9, 0.5e-9)
+    v = final * (1 - np.exp(-t / tau))
+    measured = settle.settling_time(t, v, 0.0, 500e-9)
+    assert measured == pytest.approx(tau * math.log(1000), abs=0.2e-9)
+
+
+def test_settle_averages_the_common_mode_from_cycle_10(tmp_path, monkeypatch, capsys):
+    # SO1 alternates 4 mV and 16 mV from cycle to cycle and SO3 sits 6 mV low, after 100 mV before cycle 10.
+    cycles = np.arange(76)
+    so1 = np.where(cycles % 2, 0.016, 0.004)
+    write_settle(str(tmp_path / "settle.txt"), (30e-9, 30e-9, 30e-9), (so1, 0.0, -0.006))
+    status, figures, log = run_post(settle, tmp_path, monkeypatch, capsys)
+    assert status == 0, log
+
+    # ph1 of cycles 10 to 75 and ph2 of cycles 10 to 74 are averaged
+    assert figures["cm_end_so1_mv"] == pytest.approx(1e3 * np.mean(so1[10:76]), abs=1e-3)
+    assert figures["cm_end_so2_mv"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["cm_end_so3_mv"] == pytest.approx(-6.0, abs=1e-3)
+    assert figures["cm_error_so1_mv"] == pytest.approx(expected_cm(0.016), abs=0.01)
+
+
+@pytest.mark.parametrize("levels", [(0.010, -0.004, 0.030), (-0.010, -0.020, 0.003)])
+def test_cm_end_samples_5_ns_before_each_phase_end(levels):
+    # The common mode climbs 2 mV/ns in each phase and passes its level 5 ns before the end, so a sample
+    # at the end or 10 ns before it reads 10 mV off. The differential part must cancel.
+    t = np.arange(0, 3e-6, 0.5e-9)
+    spans = [(0.1e-6, 0.6e-6), (1.1e-6, 1.6e-6), (2.1e-6, 2.6e-6)]
+    common = np.full(len(t), VDD)
+    for (start, end), level in zip(spans, levels):
+        inside = (t >= start) & (t < end)
+        common[inside] = VDD / 2 + level + 2e6 * (t[inside] - (end - 5e-9))
+    data = {"time": t, "v(outp)": common + 0.15, "v(outn)": common - 0.15}
+    assert settle.cm_end(data, "so3", spans, VDD) == pytest.approx(np.mean(levels), abs=1e-6)
+
+
+def test_cm_end_needs_a_phase_inside_the_record():
+    t = np.arange(0, 1e-6, 1e-9)
+    data = {"time": t, "v(outp)": np.full(len(t), 0.55), "v(outn)": np.full(len(t), 0.55)}
+    with pytest.raises(wave.MeasureError):
+        settle.cm_end(data, "so3", [], VDD)
+    with pytest.raises(wave.MeasureError):
+        settle.cm_end(data, "so3", [(0.5e-6, 1.2e-6)], VDD)
 
 
 def test_settle_fails_without_a_full_scale_phase(tmp_path, monkeypatch, capsys):
@@ -385,3 +458,40 @@ def test_startup_fails_on_a_garbled_run(tmp_path, monkeypatch, capsys, how):
     status, figures, _ = run_post(startup, tmp_path, monkeypatch, capsys)
     assert status == 1
     assert figures == {}
+
+
+def ringing(t, final, tau, period, overshoot_sign=1.0):
+    return final * (1 - np.exp(-t / tau) * np.cos(2 * np.pi * t / period) * overshoot_sign)
+
+
+def true_settling(t, v, final):
+    outside = np.flatnonzero(np.abs(v - final) > 1e-3 * abs(final))
+    return t[outside[-1]]
+
+
+@pytest.mark.parametrize("final", [0.23, -0.45])
+def test_settling_of_an_underdamped_phase(final):
+    # A phase that still rings 200 ns in and settles at 267 ns, as SO2 does at ss, 1.3 V, 0 C. An
+    # exponential fitted from 150 ns across its overshoot lands 0.1% off and reports the whole phase.
+    t = np.arange(0, 485e-9, 0.5e-9)
+    v = ringing(t, final, 45e-9, 225e-9)
+    expected = true_settling(t, v, final)
+    assert 250e-9 < expected < 350e-9
+    assert settle.settling_time(t, v, 0.0, 490e-9) == pytest.approx(expected, abs=5e-9)
+
+
+def test_slow_underdamped_phase_still_fails_to_settle():
+    # Ringing that is still 0.5% out at the end of the phase must give the whole phase, not a short time
+    t = np.arange(0, 485e-9, 0.5e-9)
+    v = ringing(t, 0.4, 150e-9, 300e-9)
+    assert settle.settling_time(t, v, 0.0, 490e-9) == pytest.approx(485e-9, abs=1e-9)
+
+
+@pytest.mark.parametrize("final", [0.41, -0.23])
+def test_settling_of_a_phase_flat_before_its_tail(final):
+    # A fast phase that is flat to within numerical noise from 120 ns; its fitted time constant is far
+    # shorter than the 250 ns before the tail, which must not stop the fit
+    tau = 12e-9
+    t = np.arange(0, 485e-9, 0.5e-9)
+    v = final * (1 - np.exp(-t / tau))
+    assert settle.settling_time(t, v, 0.0, 490e-9) == pytest.approx(tau * math.log(1000), abs=0.5e-9)

@@ -13,7 +13,7 @@ CELSIUS_300 = 300.0 - noise.ZERO_CELSIUS
 FREQUENCY = np.logspace(1, 9, 8 * 5 + 1)
 
 
-def caps_netlist(cinp=4, cinn=4, c3_size="7u", c6=4, cc6=2):
+def caps_netlist(cinp=4, cinn=4, c3_size="7u", c6=4, cc6=2, cc3=3):
     def array(name, units, a, b, size="7u"):
         return [f"X{name}_{k} {a} {b} cap_cmim w={size} l={size}" for k in range(units)]
 
@@ -23,8 +23,9 @@ def caps_netlist(cinp=4, cinn=4, c3_size="7u", c6=4, cc6=2):
     lines += array("cfp", 4, "cf_p", "out3p") + array("cfn", 4, "cf_n", "out3n")
     lines += array("cqp", 4, "cq_p", "out1p") + array("cqn", 4, "cq_n", "out1n")
     lines += array("cint1p", 43, "vg1n", "out1p") + array("cint1n", 43, "vg1p", "out1n")
-    lines += [".ends caps_so1", ".subckt caps_so2 out1p out1n out2p out2n c3_p c3_n c4_p c4_n"]
+    lines += [".ends caps_so1", ".subckt caps_so2 out1p out1n out2p out2n ph2d c3_p c3_n c4_p c4_n"]
     lines += array("c3p", 6, "c3_p", "out1p", c3_size) + array("c3n", 6, "c3_n", "out1n", c3_size)
+    lines += array("cc3p", cc3, "c3_p", "ph2d") + array("cc3n", cc3, "c3_n", "ph2d")
     lines += array("c4p", 6, "c4_p", "out2p") + array("c4n", 6, "c4_n", "out2n")
     lines += [".ends caps_so2", ".subckt caps_so3 out2p out2n out3p out3n ph2d c6_p c6_n vg3p vg3n"]
     lines += array("c6p", c6, "c6_p", "out2p") + array("c6n", c6, "c6_n", "out2n")
@@ -185,7 +186,7 @@ def test_pair_capacitances_weigh_each_size():
     text = caps_netlist().replace("Xc3p_5 c3_p out1p cap_cmim w=7u l=7u", "Xc3p_5 c3_p out1p cap_cmim w=5u l=5u")
     text = text.replace("Xc3n_5 c3_n out1n cap_cmim w=7u l=7u", "Xc3n_5 c3_n out1n cap_cmim w=5u l=5u")
     pairs = noise.pair_capacitances(noise.cap_arrays(text), lambda size: 1e-15 if size[0] > 6e-6 else 0.5e-15)
-    assert pairs["c3"] == pytest.approx(5.5e-15)
+    assert pairs["c3"] == pytest.approx(5.5e-15 + 3e-15, rel=1e-9, abs=0)
 
 
 def test_cap_arrays_reject_missing_cells():
@@ -194,9 +195,11 @@ def test_cap_arrays_reject_missing_cells():
 
 
 def test_pair_capacitances_add_c6_and_cc6():
-    arrays = noise.cap_arrays(caps_netlist(c6=5, cc6=3))
+    # Cc3 and Cc6 share the switched plates of C3 and C6, so each pair counts both
+    arrays = noise.cap_arrays(caps_netlist(c6=5, cc6=3, cc3=2))
     pairs = noise.pair_capacitances(arrays, lambda size: 1e-15)
-    assert pairs == pytest.approx({"cin": 4e-15, "cf": 4e-15, "cq": 4e-15, "c3": 6e-15, "c4": 6e-15, "c6": 8e-15})
+    expected = {"cin": 4e-15, "cf": 4e-15, "cq": 4e-15, "c3": 8e-15, "c4": 6e-15, "c6": 8e-15}
+    assert pairs == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_pair_capacitances_reject_unequal_sides():

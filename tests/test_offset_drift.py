@@ -69,3 +69,30 @@ def test_short_record_fails(tmp_path):
 
 def test_missing_run_fails(tmp_path):
     assert offset_drift.main([str(tmp_path), "1", "2"]) == 1
+
+
+def test_summary_round_trip(tmp_path):
+    offsets = {"3": {"1.1": -2.922, "1.3": -3.429}, "1": {"1.1": -0.544, "1.3": -0.532}}
+    drift, _, _ = offset_drift.summary(offsets)
+    offset_drift.write_summary(tmp_path / "summary.csv", offsets, drift)
+    assert offset_drift.read_summary(tmp_path / "summary.csv") == {
+        "3": {"1.1": pytest.approx(-2.922), "1.3": pytest.approx(-3.429)},
+        "1": {"1.1": pytest.approx(-0.544), "1.3": pytest.approx(-0.532)},
+    }
+
+
+def test_summary_with_a_wrong_drift_fails(tmp_path):
+    path = tmp_path / "summary.csv"
+    path.write_text("seed,offset_1v1_mv,offset_1v3_mv,drift_mv\n1,1.0,1.5,-0.5\n")
+    with pytest.raises(MeasureError):
+        offset_drift.read_summary(path)
+
+
+def test_garbled_summary_fails(tmp_path):
+    path = tmp_path / "summary.csv"
+    path.write_text("seed,offset_1v1_mv,offset_1v3_mv,drift_mv\n1,1.0,x,0.5\n")
+    with pytest.raises(MeasureError):
+        offset_drift.read_summary(path)
+    path.write_text("seed,offset\n1,1.0\n")
+    with pytest.raises(MeasureError):
+        offset_drift.read_summary(path)

@@ -48,7 +48,7 @@ def test_parse_reads_every_code_in_volts():
 
 
 def test_output_is_the_capacitor_ratio_times_the_input_voltage():
-    ratio = (3.875 + 3.75 + 3.75) / 3.75
+    ratio = (4.0625 + 4 + 4) / 4
     points = {5: {"vid": 1e-3, "vod": 0.0, "voc": 0.5}, 9: {"vid": -2e-4, "vod": 0.0, "voc": 0.5}}
     outputs = trimbench.output_mv(points)
     assert outputs[5] == pytest.approx(ratio)
@@ -211,7 +211,7 @@ def test_deck_visits_every_code():
     labels = [line.split()[2] for line in deck.splitlines() if line.startswith('echo "trim_point')]
     assert labels == [str(code) for code in trimbench.CODES] + ["probe"]
     assert deck.count("\nop\n") == len(labels)
-    assert ".option rshunt=1e11" in deck
+    assert ".option reltol=1e-4 rshunt=1e11" in deck
 
 
 def test_untrimmed_point_is_tt_only():

@@ -17,46 +17,50 @@ CELLS = {
     "caps_so1": (
         "out1p out1n out3p out3n vg1p vg1n cin_inp cin_inn cin_p cin_n cf_p cf_n cq_p cq_n",
         [
-            ("cinp", 3.875, "cin_p", "cin_inp"),
-            ("cinn", 3.875, "cin_n", "cin_inn"),
-            ("cfp", 3.75, "cf_p", "out3p"),
-            ("cfn", 3.75, "cf_n", "out3n"),
-            ("cqp", 3.75, "cq_p", "out1p"),
-            ("cqn", 3.75, "cq_n", "out1n"),
-            ("cint1p", 40, "vg1n", "out1p"),
-            ("cint1n", 40, "vg1p", "out1n"),
+            ("cinp", 4.0625, "cin_p", "cin_inp"),
+            ("cinn", 4.0625, "cin_n", "cin_inn"),
+            ("cfp", 4, "cf_p", "out3p"),
+            ("cfn", 4, "cf_n", "out3n"),
+            ("cqp", 4, "cq_p", "out1p"),
+            ("cqn", 4, "cq_n", "out1n"),
+            ("cint1p", 42, "vg1n", "out1p"),
+            ("cint1n", 42, "vg1p", "out1n"),
         ],
     ),
     "caps_so2": (
-        "out1p out1n out2p out2n c3_p c3_n c4_p c4_n",
+        "out1p out1n out2p out2n ph2d c3_p c3_n c4_p c4_n",
         [
             ("c3p", 6, "c3_p", "out1p"),
             ("c3n", 6, "c3_n", "out1n"),
-            ("c4p", 6, "c4_p", "out2p"),
-            ("c4n", 6, "c4_n", "out2n"),
+            ("cc3p", 3, "c3_p", "ph2d"),
+            ("cc3n", 3, "c3_n", "ph2d"),
+            ("c4p", 12, "c4_p", "out2p"),
+            ("c4n", 12, "c4_n", "out2n"),
         ],
     ),
     "caps_so3": (
         "out2p out2n out3p out3n ph2d c6_p c6_n vg3p vg3n",
         [
-            ("c6p", 4, "c6_p", "out2p"),
-            ("c6n", 4, "c6_n", "out2n"),
-            ("cc6p", 2, "c6_p", "ph2d"),
-            ("cc6n", 2, "c6_n", "ph2d"),
-            ("cint3p", 82, "vg3n", "out3p"),
-            ("cint3n", 82, "vg3p", "out3n"),
+            ("c6p", 8, "c6_p", "out2p"),
+            ("c6n", 8, "c6_n", "out2n"),
+            ("cc6p", 4, "c6_p", "ph2d"),
+            ("cc6n", 4, "c6_n", "ph2d"),
+            ("cint3p", 88, "vg3n", "out3p"),
+            ("cint3n", 88, "vg3p", "out3n"),
         ],
     ),
 }
 
-# The ideal ratios are Cin = Cf = Cq = 4, Cint1 = 43, C6 = 4 and Cint3 = 90. The op-amps' DC gain of about 55
-# (loop bench, tt) lowers the corner by 11% and the gain by 0.33 dB, so the ratios below are set for that gain,
-# which keeps f3db within 6% and the gain within 0.25 dB for any gain from 35 to 120 (charge equations with
-# finite gain). Cf = Cq still balances SO1's virtual ground.
+# The ideal ratios are Cin = Cf = Cq = 4, Cint1 = 43, C3 = 6 with C4 = 12, C6 = 8 and Cint3 = 90. SO2 runs at
+# half gain, because a feedback capacitor of twice its input capacitor raises its feedback factor from 0.38
+# to 0.55 and so its settling speed, and C6 is doubled to make up for it. Cc3 on ph2d gives SO2's virtual
+# ground the VDD/2 x (C4 - C3) of common-mode charge that C3 no longer matches. Cint1 and Cint3 are trimmed for
+# the op-amps' DC gain of about 250 (loop bench), which lowers the corner by about 2.5%, and Cin by 1/16 unit
+# for the 0.15 dB that the filter's DC gain fell short with Cin = 4 (response bench, tt, schematic).
 REASONS = {
-    "caps_so1": "Cin = 3.875, Cf = Cq = 3.75 and Cint1 = 40 units, set for an op-amp gain of about 55; Cf = Cq balances SO1's virtual ground",
-    "caps_so2": "C3 = C4 = 6 units give the unity-gain delay and balance SO2's virtual ground",
-    "caps_so3": "C6 = 4 and Cint3 = 82 units, set for an op-amp gain of about 55; Cc6 = C6/2 on ph2d balances SO3's virtual ground",
+    "caps_so1": "Cin = 4.0625, Cf = Cq = 4 and Cint1 = 42 units, set for an op-amp gain of about 250; Cf = Cq balances SO1's virtual ground",
+    "caps_so2": "C3 = 6 and C4 = 12 units give a delay at half gain and raise SO2's feedback factor to 0.55; Cc3 = (C4 - C3)/2 on ph2d balances SO2's virtual ground",
+    "caps_so3": "C6 = 8 and Cint3 = 88 units, set for an op-amp gain of about 250; Cc6 = C6/2 on ph2d balances SO3's virtual ground",
 }
 
 

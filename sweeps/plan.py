@@ -1,0 +1,174 @@
+"""Sweep points and expectations"""
+
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sweeps import records  # noqa: E402
+
+MISMATCH_DOC = ROOT / "doc" / "mismatch.md"
+MISMATCH_TITLE = "Mismatch sweeps"
+MISMATCH_SECTIONS = ("Offset by device group", "Common mode under mismatch", "Loop under mismatch",
+                     "Settling at the trim code ends")
+MISMATCH_INTRO = (
+    "This record holds the longer sweeps of the filter's blocks, which run outside CI. The first three sections use "
+    "the kit's mismatch models, which ngspice reads when the corner library is a `_mismatch` one, with fixed seeds. "
+    "The last runs the settle bench at the ends of the trim code. You run each with its make target "
+    "(`make offset-groups`, `make cm-mismatch`, `make loop-mismatch`, `make settle-trim-codes`). A target rewrites "
+    "only its own section, and each section names the command and the seeds that made it."
+)
+
+LABELS = {
+    "tt": "tt, 1.1 V, 27 C",
+    "slow_cold": "ss, 0.95 V, 0 C",
+    "fast_cold": "ff, 0.95 V, 0 C",
+    "fast_hot_low": "ff, 0.95 V, 70 C",
+    "fast_hot": "ff, 1.3 V, 70 C",
+    "ss_passives_bcs": "ss MOS, bcs res and cap, 1.1 V, 27 C",
+    "ff_passives_wcs": "ff MOS, wcs res and cap, 1.1 V, 27 C",
+}
+
+OFFSET_GROUPS_CORNER = "tt"
+CM_CORNERS = ("slow_cold", "fast_hot")
+LOOP_PILOT_CORNERS = ("tt", "slow_cold", "fast_cold", "fast_hot_low")
+
+# settle corners with the supply, temperature and trim code pinned by --at
+SETTLE_POINTS = (
+    ("slow_cold", 0.95, 0),
+    ("fast_hot", 1.3, 70),
+)
+SETTLE_CODES = (0, 63)
+
+# crossing corners with the supply and temperature pinned by --at
+CROSSING_POINTS = (
+    ("slow_cold", 0.95, 0),
+    ("fast_hot_low", 0.95, 70),
+    ("ss_passives_bcs", 1.1, 27),
+    ("ff_passives_wcs", 1.1, 27),
+)
+CROSSING_BENCHES = ("clkgen", "trim_dac", "bias_op", "loop")
+
+SPEC = "specification"
+CLOCK = "clock generator's design"
+DAC = "trim DAC's design"
+BIAS = "bias cell's design"
+
+# (block, bench, figure, low, high, basis)
+CROSSING_FIGURES = (
+    ("clkgen", "clkgen", "dead12_ns", 3, None, CLOCK),
+    ("clkgen", "clkgen", "dead21_ns", 3, None, CLOCK),
+    ("clkgen", "clkgen", "width1_ns", 470, None, CLOCK),
+    ("clkgen", "clkgen", "width2_ns", 470, None, CLOCK),
+    ("clkgen", "clkgen", "early1_ns", 3, None, CLOCK),
+    ("clkgen", "clkgen", "early2_ns", 3, None, CLOCK),
+    ("clkgen", "clkgen", "ph2d_late_ns", 0, None, CLOCK + ", ph2d falls after ph1 rises"),
+    ("trim_dac", "trim_dac", "dnl_mid_lsb", -0.1, 0.1, DAC),
+    ("trim_dac", "trim_dac", "mirror_ratio", 0.8, 1.2, DAC + ", unit of iref/64"),
+    ("trim_dac", "trim_dac", "i0_na", None, 1.5, DAC + ", leakage under 0.1 unit"),
+    ("bias", "bias_op", "vcmi_v", 0.1, 0.4, BIAS + ", pair headroom below VDD - 0.55 V"),
+    ("bias", "bias_op", "vbn_v", 0.25, 0.45, BIAS + ", about 0.35 V"),
+    ("bias", "bias_op", "i_vbt_ua", 0.8, 1.2, BIAS + ", 1 uA"),
+    ("bias", "bias_op", "i_vbt1_ua", 0.7, 1.05, BIAS + ", 0.875 uA"),
+    ("bias", "bias_op", "i_vbp_ua", 1.4, 2.1, BIAS + ", 1.75 uA"),
+    ("bias", "bias_op", "i_vcmi_ua", 1.6, 2.4, BIAS + ", 2 uA"),
+    ("bias", "bias_op", "i_replica1_ua", 3.2, 4.8, BIAS + ", 4 uA"),
+    ("so_opamp", "loop", "pm_diff_deg", 55, None, SPEC),
+    ("so_opamp", "loop", "pm_cm_deg", 55, None, SPEC),
+    ("caps_so1", "loop", "pm_diff_so1_deg", 55, None, SPEC + ", SO1's own loop"),
+    ("caps_so2", "loop", "pm_diff_so2_deg", 55, None, SPEC + ", SO2's own loop"),
+    ("caps_so3", "loop", "pm_diff_so3_deg", 55, None, SPEC + ", SO3's own loop"),
+)
+
+
+def pinned_folder(corner, vdd, temp, code=None):
+    """Return the run folder name that signoff sim gives a corner with --at vdd, temp and code."""
+    swept = "" if code is None else f"_code_{float(code):.1f}"
+    return f"{corner}{swept}_temp_{float(temp):.1f}_vdd_{vdd:g}"
+
+
+def crossing_cases():
+    cases = []
+    for corner, vdd, temp in CROSSING_POINTS:
+        folder = pinned_folder(corner, vdd, temp)
+        for block, bench, name, low, high, basis in CROSSING_FIGURES:
+            cases.append((block, bench, corner, folder, LABELS[corner], name, (low, high), basis))
+    return cases
+
+
+def settle_points():
+    return [(corner, pinned_folder(corner, vdd, temp, code), LABELS[corner], code)
+            for corner, vdd, temp in SETTLE_POINTS for code in SETTLE_CODES]
+
+
+def loop_point(arguments):
+    """Print the pilot's chosen corner for the main run."""
+    chosen, spreads = records.choose_point(arguments.rundir, LOOP_PILOT_CORNERS)
+    for corner, spread in spreads.items():
+        records.progress(f"{corner}: widest DC gain sigma {spread:.2f} dB")
+    print(chosen)
+
+
+def write(arguments):
+    target = arguments.target
+    if target == "loop-point":
+        loop_point(arguments)
+        return
+    if target == "offset-groups":
+        body = records.offset_groups(arguments.rundir, OFFSET_GROUPS_CORNER, arguments.command)
+        records.write_section(arguments.doc or MISMATCH_DOC, MISMATCH_TITLE, "Offset by device group", body,
+                               MISMATCH_INTRO, MISMATCH_SECTIONS)
+    elif target == "cm-mismatch":
+        corners = [(corner, LABELS[corner]) for corner in CM_CORNERS]
+        body = records.cm_mismatch(arguments.rundir, corners, arguments.command)
+        records.write_section(arguments.doc or MISMATCH_DOC, MISMATCH_TITLE, "Common mode under mismatch", body,
+                               MISMATCH_INTRO, MISMATCH_SECTIONS)
+    elif target == "loop-mismatch":
+        if arguments.pilot is None or arguments.seconds is None:
+            raise records.MeasureError("loop-mismatch needs --pilot and --seconds")
+        corner = records.choose_point(arguments.pilot, LOOP_PILOT_CORNERS)[0]
+        body = records.loop_mismatch(arguments.pilot, LOOP_PILOT_CORNERS, arguments.rundir, corner, LABELS,
+                                     arguments.seconds, arguments.command)
+        records.write_section(arguments.doc or MISMATCH_DOC, MISMATCH_TITLE, "Loop under mismatch", body,
+                               MISMATCH_INTRO, MISMATCH_SECTIONS)
+    elif target == "held-offset-caps":
+        path = arguments.doc or ROOT / "doc" / "held-offset.md"
+        path.write_text(records.held_offset(arguments.rundir, arguments.command))
+        records.progress(f"wrote {path}")
+    elif target == "settle-trim-codes":
+        body = records.settle_codes(arguments.rundir, settle_points(), arguments.command)
+        records.write_section(arguments.doc or MISMATCH_DOC, MISMATCH_TITLE, "Settling at the trim code ends",
+                               body, MISMATCH_INTRO, MISMATCH_SECTIONS)
+    elif target == "crossings":
+        path = arguments.doc or ROOT / "doc" / "crossings.md"
+        path.write_text(records.crossings(arguments.rundir, crossing_cases(), arguments.command))
+        records.progress(f"wrote {path}")
+
+
+TARGETS = ("offset-groups", "cm-mismatch", "loop-point", "loop-mismatch", "held-offset-caps", "settle-trim-codes",
+           "crossings")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write a sweep's record in doc/")
+    parser.add_argument("target", choices=TARGETS)
+    parser.add_argument("rundir", type=Path)
+    parser.add_argument("--command", default="")
+    parser.add_argument("--doc", type=Path)
+    parser.add_argument("--pilot", type=Path)
+    parser.add_argument("--seconds", type=float)
+    arguments = parser.parse_args(argv)
+    if arguments.target != "loop-point" and not arguments.command:
+        parser.error("--command is required")
+    try:
+        write(arguments)
+    except (records.MeasureError, OSError) as error:
+        records.progress(f"error: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

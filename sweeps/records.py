@@ -1,0 +1,487 @@
+"""Sweep records"""
+
+import importlib.util
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import offset_drift, trimbench  # noqa: E402
+from measure.wave import MeasureError, finite  # noqa: E402
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+LOGS = ("run.log", "post.log", "command.log")
+AMPLIFIERS = ("so1", "so2", "so3")
+SCHEMATIC = "All figures come from the schematic (hand-written SPICE with estimated wire loads), not from a layout."
+
+# specification's settling and turn-on common-mode limits
+SETTLE_LIMIT_NS = 400
+CM_LIMIT_MV = 30
+
+# three-sigma drift left to the capacitors in the held-offset budget
+HELD_BUDGET_MV = 0.4
+
+# collapse of a loop's DC gain against its op-amp's median over the samples
+COLLAPSE_DB = 10.0
+
+
+def progress(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+# Run folders and figures
+
+def parse_figures(text, where="log"):
+    """Return {name: value} from 'name = number' lines; a name printed twice with two values fails."""
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, word = match.groups()
+        try:
+            value = float(word)
+        except ValueError:
+            continue
+        if not math.isfinite(value):
+            raise MeasureError(f"{where}: {name} = {word} is not finite")
+        if name in values and values[name] != value:
+            raise MeasureError(f"{where}: {name} is printed twice with different values")
+        values[name] = value
+    return values
+
+
+def folder_figures(folder):
+    """Return every figure a run folder's logs print."""
+    folder = Path(folder)
+    logs = [folder / name for name in LOGS if (folder / name).is_file()]
+    if not logs:
+        raise MeasureError(f"{folder}: no log")
+    values = {}
+    for log in logs:
+        values |= parse_figures(log.read_text(errors="replace"), str(log))
+    return values
+
+
+def need(values, names, where):
+    """Return the named figures, failing on any that is missing."""
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{where}: no figure {', '.join(missing)}")
+    return {name: values[name] for name in names}
+
+
+def sample_folders(rundir, bench, corner):
+    """Return {seed: folder} of a mismatch run, sorted by seed."""
+    base = Path(rundir) / "spec" / bench
+    found = {}
+    for folder in base.glob(f"{corner}_sample_*"):
+        seed = folder.name.rsplit("_", 1)[1]
+        if not seed.isdigit():
+            raise MeasureError(f"{folder}: the folder name does not end in a seed")
+        found[int(seed)] = folder
+    if not found:
+        raise MeasureError(f"{base}: no sample of corner {corner}")
+    return dict(sorted(found.items()))
+
+
+def point_folder(rundir, bench, point):
+    folder = Path(rundir) / "spec" / bench / point
+    if not folder.is_dir():
+        raise MeasureError(f"{folder}: no such run")
+    return folder
+
+
+def statistics(values):
+    """Return (mean, sigma, worst): sigma with n - 1, worst the value furthest from zero."""
+    array = np.array([finite(value, "sample") for value in values], dtype=float)
+    if len(array) < 2:
+        raise MeasureError("a sigma needs at least two samples")
+    worst = float(array[np.argmax(np.abs(array))])
+    return float(np.mean(array)), float(np.std(array, ddof=1)), worst
+
+
+def seed_range(seeds):
+    seeds = sorted(seeds)
+    if seeds == list(range(seeds[0], seeds[-1] + 1)):
+        return f"{seeds[0]} to {seeds[-1]}"
+    return ", ".join(str(seed) for seed in seeds)
+
+
+# Markdown
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def replace_section(text, title, heading, body, intro="", order=()):
+    """Return the document with section heading set to body.
+
+    A new section goes before the first present one that comes after it in order, else at the end.
+    """
+    if not text.strip():
+        text = f"# {title}\n" + (f"\n{intro.strip()}\n" if intro else "")
+    block = f"## {heading}\n\n{body.strip()}\n"
+    pattern = re.compile(rf"(?ms)^## {re.escape(heading)}\n.*?(?=^## |\Z)")
+    if pattern.search(text):
+        return pattern.sub(lambda _: block + "\n", text, count=1).rstrip() + "\n"
+    later = list(order)[list(order).index(heading) + 1:] if heading in order else []
+    for name in later:
+        match = re.search(rf"(?m)^## {re.escape(name)}\n", text)
+        if match:
+            return text[:match.start()] + block + "\n" + text[match.start():]
+    return text.rstrip() + "\n\n" + block
+
+
+def write_section(path, title, heading, body, intro="", order=()):
+    path = Path(path)
+    text = path.read_text() if path.is_file() else ""
+    path.write_text(replace_section(text, title, heading, body, intro, order))
+    progress(f"wrote section '{heading}' of {path}")
+
+
+def origin(command):
+    return (f"This section is generated by `sweeps/plan.py` from the run of `{command}` "
+            f"on the schematic. {SCHEMATIC}")
+
+
+# Offset by device group
+
+def load_offset_groups():
+    spec = importlib.util.spec_from_file_location("offset_groups", ROOT / "sweeps" / "offset_groups.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def offset_groups(rundir, corner, command):
+    groups = load_offset_groups()
+    folders = sample_folders(rundir, "offset_groups", corner)
+    keys = list(groups.GROUPS) + list(groups.CELL_GROUPS) + [groups.ALL]
+    names = [f"offset_in_{key}_uv" for key in keys] + [f"offset_out_{key}_mv" for key in keys]
+    samples = [need(folder_figures(folder), names, str(folder)) for folder in folders.values()]
+    simulated = groups.devices((next(iter(folders.values())) / "cells.spice").read_text())
+    members = groups.classify(simulated)
+    product = groups.devices((ROOT / "spice" / "so_opamp.sp").read_text())
+    if simulated[groups.OPAMP] != product.get(groups.OPAMP):
+        source = ("The op-amp in this run is not the one now in `spice/so_opamp.sp`, whose instance names differ. "
+                  "Its netlist is the one the command names with `-D netlists`.")
+    else:
+        source = "The op-amp in this run has the instance names of `spice/so_opamp.sp`."
+
+    # input sigma in uV, output sigma in mV, per group
+    rows = []
+    sigmas = {}
+    for key in keys:
+        _, sigma_in, _ = statistics([sample[f"offset_in_{key}_uv"] for sample in samples])
+        _, sigma_out, _ = statistics([sample[f"offset_out_{key}_mv"] for sample in samples])
+        sigmas[key] = (sigma_in, sigma_out)
+        label = groups.GROUPS[key] if key in groups.GROUPS else groups.CELL_GROUPS.get(key, (None, "all devices"))[1]
+        count = len(set().union(*members.values())) if key == groups.ALL else len(members[key])
+        name = "all" if key == groups.ALL else f"`{key}`"
+        rows.append([name, label, count, f"{sigma_in:.0f}", f"{sigma_out:.2f}"])
+    squares = math.sqrt(sum(sigmas[key][0] ** 2 for key in keys if key != groups.ALL))
+
+    # compare the two widest groups seed by seed
+    first, second = sorted((key for key in keys if key != groups.ALL), key=lambda key: -sigmas[key][0])[:2]
+    correlation = float(np.corrcoef([sample[f"offset_in_{first}_uv"] for sample in samples],
+                                    [sample[f"offset_in_{second}_uv"] for sample in samples])[0, 1])
+    systematic = statistics([sample["offset_in_XC_uv"] for sample in samples])[0]
+
+    body = "\n\n".join([
+        f"SO1 is solved at its DC operating point in the trim bench's fixture (tail on `vbt1`, trim DAC at code "
+        f"{trimbench.MIDDLE}, feedback divider of beta 1/3 without mismatch) at {corner}, 1.1 V, 27 C. Each row "
+        f"gives one group its mismatch and sets `mm_ok=0` on every other device of `so_opamp`, `bias` and "
+        f"`trim_dac`. The input offset is -v(inp, inn) with the loop closed, as in the trim bench, so it reads "
+        f"low by 1/(1 + A beta), a few percent. The output offset is the input offset times "
+        f"{-trimbench.OUTPUT_GAIN:.2f}, the gain from SO1's input to the filter output.",
+        table(["Prefix", "Devices", "Count", "Input sigma (uV)", "Output sigma (mV)"], rows),
+        f"The samples are seeds {seed_range(folders)} ({len(folders)} of them). The capacitors cannot move a DC "
+        f"offset, so their row is a null check, and its mean, {systematic:+.0f} uV, is the systematic input offset.",
+        f"Note that the group runs of one seed are not independent. The two widest groups (`{first}` and "
+        f"`{second}`) correlate at {correlation:.4f} over the seeds, so each group's devices take the same first "
+        f"random draws of the seed, as they would if a device with `mm_ok=0` drew no number. The rows therefore "
+        f"rank the groups closely, but they share one sampling error (about "
+        f"{100 / math.sqrt(2 * (len(samples) - 1)):.0f}% of a sigma for {len(samples)} samples). Their quadrature "
+        f"sum ({squares:.0f} uV) need not match the {sigmas[groups.ALL][0]:.0f} uV of the run with every device "
+        f"mismatched, whose draws fall on other devices.",
+        source,
+        origin(command),
+    ])
+    return body
+
+
+# Common mode under mismatch
+
+def cm_mismatch(rundir, corners, command):
+    rows = []
+    seeds = set()
+    for corner, label in corners:
+        folders = sample_folders(Path(rundir) / corner, "cm_end", corner)
+        seeds |= set(folders)
+        names = [f"cm_end_{amplifier}_mv" for amplifier in AMPLIFIERS]
+        samples = [need(folder_figures(folder), names, str(folder)) for folder in folders.values()]
+        for amplifier in AMPLIFIERS:
+            mean, sigma, worst = statistics([sample[f"cm_end_{amplifier}_mv"] for sample in samples])
+            rows.append([amplifier.upper(), label, len(samples), f"{mean:+.2f}", f"{sigma:.2f}", f"{worst:+.2f}"])
+    body = "\n\n".join([
+        "The whole filter (`benches/fixture.sp` around `rajah`) runs 20 clock cycles with a 50 mV differential "
+        "5 kHz tone on the 0.2 V input common mode (`sweeps/cm_end.sp`). Each op-amp's output common mode, "
+        "(p + n)/2 - VDD/2, is sampled 5 ns before each of its on phases ends, from cycle 10 to 19, and averaged "
+        "over those ten phases. Every device carries its mismatch.",
+        table(["Op-amp", "Point", "Samples", "Mean (mV)", "Sigma (mV)", "Worst (mV)"], rows),
+        f"The samples are seeds {seed_range(seeds)}. Worst is the sample furthest from VDD/2.",
+        origin(command),
+    ])
+    return body
+
+
+# Loop under mismatch
+
+def load_loop_bench():
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def signed_dc_gains(folder, bench):
+    """Return {op-amp: differential T at the lowest frequency, in dB with the sign of Re T} from loop.txt."""
+    columns = [f"{run}_{amplifier}_{name}_{part}" for run in bench.RUNS for amplifier in bench.AMPLIFIERS
+               for name in bench.probes(run, amplifier) for part in ("re", "im")]
+    data = bench.read(Path(folder) / bench.DATA, columns)
+    gains = {}
+    for amplifier in bench.AMPLIFIERS:
+        differential, _ = bench.loops(data, amplifier)
+        low = differential[0]
+        gains[amplifier] = math.copysign(20 * math.log10(abs(low)), low.real)
+    return gains
+
+
+def loop_samples(rundir, corner):
+    """Return {seed: {'gain': {op-amp: signed dB}, 'figures': {...} or None}} of a loop mismatch run."""
+    bench = load_loop_bench()
+    samples = {}
+    for seed, folder in sample_folders(rundir, "loop", corner).items():
+        gains = signed_dc_gains(folder, bench)
+        try:
+            names = [f"pm_{mode}_{amplifier}_deg" for mode in ("diff", "cm") for amplifier in AMPLIFIERS]
+            figures = need(folder_figures(folder), names, str(folder))
+        except MeasureError:
+            figures = None
+        samples[seed] = {"gain": gains, "figures": figures}
+    return samples
+
+
+def latched(samples):
+    """Return {seed: reason} of samples whose differential DC gain changed sign or collapsed."""
+    found = {}
+    for amplifier in AMPLIFIERS:
+        median = float(np.median([sample["gain"][amplifier] for sample in samples.values()]))
+        for seed, sample in samples.items():
+            gain = sample["gain"][amplifier]
+            if gain < 0:
+                found.setdefault(seed, f"{amplifier.upper()} loop gain changed sign")
+            elif gain < median - COLLAPSE_DB:
+                found.setdefault(seed, f"{amplifier.upper()} loop gain {gain:.1f} dB, {median - gain:.1f} dB under "
+                                       f"the median")
+    return found
+
+
+def pilot_spread(rundir, corner):
+    """Return the largest sigma in dB of any op-amp's differential DC gain over a pilot run."""
+    samples = loop_samples(rundir, corner)
+    return max(statistics([sample["gain"][amplifier] for sample in samples.values()])[1]
+               for amplifier in AMPLIFIERS)
+
+
+def choose_point(rundir, corners):
+    """Return (chosen corner, {corner: spread}) with the widest DC gain spread over the pilot corners."""
+    spreads = {corner: pilot_spread(Path(rundir) / corner, corner) for corner in corners}
+    return max(spreads, key=spreads.get), spreads
+
+
+def loop_mismatch(pilot_dir, pilot_corners, rundir, corner, labels, seconds, command):
+    chosen, spreads = choose_point(pilot_dir, pilot_corners)
+    if chosen != corner:
+        raise MeasureError(f"the main run is at {corner}, but the pilot's widest spread is at {chosen}")
+    samples = loop_samples(rundir, corner)
+    failed = [seed for seed, sample in samples.items() if sample["figures"] is None]
+    judged = {seed: sample for seed, sample in samples.items() if sample["figures"] is not None}
+
+    rows = []
+    for amplifier in AMPLIFIERS:
+        gains = [sample["gain"][amplifier] for sample in samples.values()]
+        row = [amplifier.upper(), f"{min(gains):+.1f}", f"{np.mean(gains):+.1f}"]
+        for mode in ("diff", "cm"):
+            margins = [sample["figures"][f"pm_{mode}_{amplifier}_deg"] for sample in judged.values()]
+            row += [f"{min(margins):.1f}", f"{np.mean(margins):.1f}"] if margins else ["none", "none"]
+        rows.append(row)
+    latches = latched(samples)
+
+    pilot_rows = [[labels[name], f"{spread:.2f}"] for name, spread in spreads.items()]
+    ranked = sorted(spreads.values(), reverse=True)
+    pilot_samples = len(sample_folders(Path(pilot_dir) / chosen, "loop", chosen))
+    lead = (f"The widest spread leads the next by {100 * (ranked[0] / ranked[1] - 1):.0f}%, against a sampling "
+            f"error of about {100 / math.sqrt(2 * (pilot_samples - 1)):.0f}% of a sigma for {pilot_samples} "
+            f"samples, which the shared seeds partly cancel.")
+    if latches:
+        latch_text = (f"{len(latches)} of {len(samples)} samples latched or collapsed: " +
+                      "; ".join(f"seed {seed}, {reason}" for seed, reason in latches.items()) + ".")
+    else:
+        latch_text = (f"None of the {len(samples)} samples latched: every differential DC loop gain kept its sign "
+                      f"and stayed within {COLLAPSE_DB:.0f} dB of its op-amp's median.")
+    failed_text = (f" The loop bench failed on seeds {', '.join(map(str, failed))}, so their margins are missing and "
+                   f"their gains come from loop.txt." if failed else "")
+    body = "\n\n".join([
+        "The first-stage load is a diode with a cross-coupled pair at 0.75 of its width, so mismatch between the "
+        "two can raise the cross gain to the diode's and latch the stage. The loop then shows a differential DC "
+        "gain that collapses or changes sign. The ratio of the two devices' gm moves with their threshold "
+        "mismatch times gm/Id, which is highest in weak inversion and at low temperature, so the least margin is "
+        "expected at 0 C. A pilot of loop runs over mismatch picks the point, as the one where some op-amp's "
+        "differential DC gain spreads most. Every pilot point uses the same seeds, so the points are compared on the "
+        "same draws:",
+        table(["Point", "Widest gain sigma (dB)"], pilot_rows),
+        lead + f" The main run is at {labels[corner]}, over {len(samples)} samples (seeds {seed_range(samples)}). The DC "
+        f"gain is |T| at 1 kHz in dB, negative where Re T has turned negative.",
+        table(["Op-amp", "DC gain min (dB)", "DC gain mean (dB)", "PM diff min (deg)", "PM diff mean (deg)",
+               "PM cm min (deg)", "PM cm mean (deg)"], rows),
+        latch_text + failed_text,
+        f"One sample took {seconds:.1f} s of CPU (one ngspice thread, all three op-amps and four runs each).",
+        origin(command),
+    ])
+    return body
+
+
+# Held offset
+
+def caps_ratios():
+    spec = importlib.util.spec_from_file_location("caps", ROOT / "tools" / "caps.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    units = {}
+    for name, (_, rows) in module.CELLS.items():
+        if module.render(name) != (ROOT / "spice" / f"{name}.sp").read_text():
+            raise MeasureError(f"spice/{name}.sp is not what tools/caps.py writes, so the ratios are unknown")
+        for label, count, _, _ in rows:
+            units[label] = count
+    return units
+
+
+def held_offset(outdir, command):
+    offsets = offset_drift.read_summary(Path(outdir) / "summary.csv")
+    drift, sigma, drift_sigma = offset_drift.summary(offsets)
+    units = caps_ratios()
+
+    def count(label):
+        value = units[label]
+        return f"{value:g}"
+
+    rows = [[seed, f"{pair['1.1']:+.3f}", f"{pair['1.3']:+.3f}", f"{drift[seed]:+.3f}"]
+            for seed, pair in offsets.items()]
+    return "\n\n".join([
+        "# Offset drift from capacitor mismatch",
+        "The balanced capacitor pairs (Cf and Cq, C3 and C4, C6 and Cc6) cancel the op-amps' VDD/2 steps at each "
+        "virtual ground only on average. Side-to-side mismatch leaves a differential charge every cycle that grows "
+        "with VDD, so a code trimmed at 1.1 V drifts when the supply moves. The budget for this term is three sigma "
+        "of the drift from 1.1 V to 1.3 V, against the 1 mV limit of the held-offset row, which also carries the "
+        "trim residue (up to 0.35 mV) and the temperature drift (0.25 mV). That leaves about 0.4 mV.",
+        "`tools/cap_drift.sh` runs `benches/offset.sp` (inputs at the common mode, code 32, 51 cycles, settled "
+        "offset extrapolated with the filter's two known modes) with nominal MOS and resistors and the capacitors' "
+        "mismatch models, at 1.1 V and 1.3 V, 27 C. The arrays in this run hold "
+        f"Cin {count('cinp')}, Cf {count('cfp')}, Cq {count('cqp')}, Cint1 {count('cint1p')}, C3 and C4 "
+        f"{count('c3p')}, C6 {count('c6p')}, Cc6 {count('cc6p')} and Cint3 {count('cint3p')} units "
+        "(`tools/caps.py`).",
+        table(["Seed", "1.1 V (mV)", "1.3 V (mV)", "Drift (mV)"], rows),
+        f"Over {len(offsets)} seeds the capacitor term has a sigma of {sigma['1.1']:.2f} mV at 1.1 V and "
+        f"{sigma['1.3']:.2f} mV at 1.3 V. The drift has a sigma of {drift_sigma:.3f} mV, so three sigma is "
+        f"{3 * drift_sigma:.2f} mV, " + (f"more than the {HELD_BUDGET_MV:g} mV that the budget leaves. Meeting it "
+                                         f"needs the balanced pairs' mismatch cut by {3 * drift_sigma / HELD_BUDGET_MV:.1f}"
+                                         f", which takes {(3 * drift_sigma / HELD_BUDGET_MV) ** 2:.0f} times their area "
+                                         f"because mismatch falls with the square root of area."
+                                         if 3 * drift_sigma > HELD_BUDGET_MV
+                                         else f"within the {HELD_BUDGET_MV:g} mV that the budget leaves."),
+        f"This file is generated by `sweeps/plan.py` from the run of `{command}` on the schematic. "
+        f"{SCHEMATIC}",
+    ]) + "\n"
+
+
+# Settling at the trim code ends
+
+def settle_codes(rundir, points, command):
+    names = ["settle_ns", "cm_error_mv"] + [f"cm_end_{amplifier}_mv" for amplifier in AMPLIFIERS]
+    rows = []
+    seen = {}
+    for corner, folder_name, label, code in points:
+        values = need(folder_figures(point_folder(Path(rundir) / corner, "settle", folder_name)), names, folder_name)
+
+        # A code that never reached the deck would leave both ends with the same figures.
+        same = [other for other, figures in seen.get(corner, {}).items() if figures == values]
+        if same:
+            raise MeasureError(f"{corner}: codes {same[0]} and {code} give identical figures, so the code had no effect")
+        seen.setdefault(corner, {})[code] = values
+        rows.append([label, code] + [f"{values[name]:.1f}" if name == "settle_ns" else f"{values[name]:+.2f}"
+                                     if name.startswith("cm_end") else f"{values[name]:.2f}" for name in names])
+    # compare the two ends at each point
+    shifts = {name: max(abs(figures[0][name] - figures[63][name]) for figures in seen.values() if len(figures) == 2)
+              for name in ("settle_ns", "cm_end_so1_mv")} if any(len(figures) == 2 for figures in seen.values()) else {}
+    runs = [values for corner in seen.values() for values in corner.values()]
+    slow = sum(values["settle_ns"] > SETTLE_LIMIT_NS for values in runs)
+    wide = sum(values["cm_error_mv"] > CM_LIMIT_MV for values in runs)
+    comparison = (f"Between the two codes SO1's common mode at the phase ends moves by {shifts['cm_end_so1_mv']:.2f} mV "
+                  f"at most, and the settling time by {shifts['settle_ns']:.1f} ns. " if shifts else "")
+    verdict = (f"Settling misses in {slow} of {len(runs)} runs and the common mode in {wide}, which is the "
+               f"`cm_turn_on` miss that the pending list carries." if wide else
+               f"Settling misses in {slow} of {len(runs)} runs and the common mode in none.")
+    return "\n\n".join([
+        "The settle bench (`benches/settle.sp`, unchanged) runs with the trim code set to each end by `--at code`, "
+        "which signoff places after the deck's own `.param code=32`, so the later value holds. At code 0 or 63 the "
+        "trim DAC puts its whole current into one side of SO1's pair, where the trim current can move SO1's output "
+        "common mode most.",
+        table(["Point", "Code", "settle_ns", "cm_error_mv", "cm_end_so1_mv", "cm_end_so2_mv", "cm_end_so3_mv"],
+              rows),
+        comparison + f"The specification's limits are {SETTLE_LIMIT_NS:g} ns for settling and {CM_LIMIT_MV:g} mV "
+        f"for the common mode 100 ns after turn-on (`cm_error_mv`). " + verdict,
+        origin(command),
+    ])
+
+
+# Crossings
+
+def crossings(rundir, cases, command):
+    """cases: (block, bench, corner, folder, point label, figure, (low, high), basis) per row."""
+    rows = []
+    misses = 0
+    for block, bench, corner, folder_name, label, name, (low, high), basis in cases:
+        try:
+            folder = point_folder(Path(rundir) / corner, bench, folder_name)
+            value = need(folder_figures(folder), [name], folder_name)[name]
+        except MeasureError as error:
+            rows.append([block, bench, label, f"`{name}`", f"failed to run: {error}", basis])
+            misses += 1
+            continue
+        inside = (low is None or value >= low) and (high is None or value <= high)
+        misses += not inside
+        bounds = (f"{low:g} to {high:g}" if low is not None and high is not None else
+                  f"{low:g} or more" if low is not None else f"{high:g} or less")
+        rows.append([block, bench, label, f"`{name}`", f"{value:.4g}, {'met' if inside else 'missed'}",
+                     f"{bounds} ({basis})"])
+    return "\n\n".join([
+        "# Crossings",
+        "Each block runs its shortest bench at the crossings that the ranges allow: slow and cold (ss, 0.95 V, "
+        "0 C), fast and hot at low supply (ff, 0.95 V, 70 C), and the passives against the transistors at 1.1 V "
+        "and 27 C (ss MOS with bcs resistors and capacitors, ff MOS with wcs ones). The loop bench stands for the "
+        "op-amps and the capacitor arrays, and `sweeps/bias_op.sp` (an operating point of the bias cell with the "
+        "DAC on `itrim`) for the bias cell. Where the specification sets no limit, the expected range is the block's "
+        "own design value from its schematic, with 20% either side for the bias currents and the DAC's unit.",
+        table(["Block", "Bench", "Point", "Figure", "Result", "Expected"], rows),
+        f"{misses} of {len(rows)} rows missed." if misses else f"Every one of the {len(rows)} rows is met.",
+        f"This file is generated by `sweeps/plan.py` from the run of `{command}` on the schematic. {SCHEMATIC}",
+    ]) + "\n"

@@ -1,0 +1,338 @@
+"""Sweep script tests"""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import offset_drift, trimbench, wave
+from measure.wave import MeasureError
+from sweeps import plan, records
+
+ROOT = Path(__file__).resolve().parent.parent
+VDD = 1.1
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, ROOT / path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+groups = load("offset_groups", "sweeps/offset_groups.py")
+cm_post = load("cm_end_post", "sweeps/cm_end.py")
+
+OPAMP = """.subckt so_opamp inp inn outp outn on onb hold trp trn vbt vbp vbn vdd vss
+XMtail tail vbt vdd vdd sg13_lv_pmos w=32u l=2u ng=16
+XMton tsrc onb tail vdd sg13_lv_pmos w=4u l=0.13u
+XRdp tsrc trp vss rppd w=1u l=15u
+XMpair1 o1p inp srcp tsrc sg13_lv_pmos w=12u l=1.5u
+XMpair2 o1n inn srcn tsrc sg13_lv_pmos w=12u l=1.5u
+XMld1 o1p o1p vss vss sg13_lv_nmos w=2u l=2u
+XMlx1 o1p o1n vss vss sg13_lv_nmos w=1.5u l=2u
+XMsrcp outp vbp vdd vdd sg13_lv_pmos w=40u l=1u
+XMdrp outp o1p csp vss sg13_lv_nmos
++ w=4u l=1u ng=4
+XMkp outp cmfb csp vss sg13_lv_nmos w=6u l=2u ng=8
+XCcp0 mzp outp cap_cmim w=7u l=7u
+XWo1 o1p vss cparasitic c=10f
+.ends so_opamp
+"""
+BIAS = """.subckt bias iref vbt vbt1 vbp vbn vcmi itrim vdd vss
+XMn0 iref iref vss vss sg13_lv_nmos w=4u l=4u ng=8
+XRc vcmi vss vss rppd w=0.5u l=190u
+.ends bias
+"""
+DAC = """.subckt trim_dac t0 t1 t2 t3 t4 t5 trp trn itrim vdd vss
+XU0 src0 itrim vdd vdd sg13_lv_pmos w=2u l=16u
+.ends trim_dac
+"""
+NETLIST = OPAMP + BIAS + DAC
+
+
+# Device groups
+
+def test_groups_take_the_longest_prefix():
+    found = groups.classify(groups.devices(NETLIST))
+    assert found["XMtail"] == {("so_opamp", "XMtail")}
+    assert found["XM"] == {("so_opamp", "XMton")}
+    assert found["XMk"] == {("so_opamp", "XMkp")}
+    assert found["XMdr"] == {("so_opamp", "XMdrp")}
+    assert found["Xbias"] == {("bias", "XMn0"), ("bias", "XRc")}
+    assert found["Xtrim"] == {("trim_dac", "XU0")}
+
+
+def test_parasitic_loads_are_no_devices():
+    assert "XWo1" not in groups.devices(NETLIST)["so_opamp"]
+
+
+def test_device_in_no_group_fails():
+    with pytest.raises(MeasureError, match="XQ1"):
+        groups.classify(groups.devices(NETLIST.replace("XMton ", "XQ1 ")))
+
+
+def test_group_without_device_fails():
+    with pytest.raises(MeasureError, match="XMsrc"):
+        groups.classify(groups.devices(NETLIST.replace("XMsrcp ", "XMsp ")))
+
+
+def test_missing_cell_fails():
+    with pytest.raises(MeasureError, match="trim_dac"):
+        groups.classify(groups.devices(OPAMP + BIAS))
+
+
+def test_only_the_kept_group_keeps_its_mismatch():
+    found = groups.classify(groups.devices(NETLIST))
+    text = groups.mismatched_only(NETLIST, found["XMpair"])
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("X")}
+    assert "mm_ok" not in lines["XMpair1"] and "mm_ok" not in lines["XMpair2"]
+    assert lines["XMld1"].endswith("mm_ok=0")
+    assert lines["XMdrp"].endswith("ng=4 mm_ok=0")
+    assert lines["XRc"].endswith("mm_ok=0")
+    assert "mm_ok" not in lines["XWo1"]
+
+
+def test_device_that_sets_mm_ok_already_fails():
+    with pytest.raises(MeasureError):
+        groups.mismatched_only(NETLIST.replace("w=2u l=2u\n", "w=2u l=2u mm_ok=1\n"), set())
+
+
+def test_fixture_loses_its_mismatch_but_not_the_title():
+    deck = "* title\nXR1p outp inn 0 rppd w=0.5u l=1540u\n.subckt x a\nXRi a 0 0 rppd\n.ends x\n.control\nop\n.endc\n"
+    lines = groups.quiet_fixture(deck).splitlines()
+    assert lines[0] == "* title"
+    assert lines[1].endswith("mm_ok=0")
+    assert "mm_ok" not in lines[3]
+
+
+def test_deck_without_fixture_fails():
+    with pytest.raises(MeasureError):
+        groups.quiet_fixture("* title\nVdd vdd 0 1\n")
+
+
+def trim_log(vid_uv, probe_vid_uv=None):
+    lines = []
+    for code in trimbench.CODES:
+        lines.append(f"trim_point {code} {vid_uv} 1000 550000")
+    probe = vid_uv + 10 if probe_vid_uv is None else probe_vid_uv
+    lines.append(f"trim_point probe {probe} {1000 + 400} 550000")
+    return "\n".join(lines)
+
+
+def test_offsets_of_a_known_log():
+    input_uv, output_mv, gain = groups.offsets(trim_log(-100))
+    assert input_uv == pytest.approx(100)
+    assert output_mv == pytest.approx(-0.1 * (4.0625 + 4 + 4) / 4)
+    assert gain == pytest.approx(40)
+
+
+def test_garbled_trim_log_fails():
+    with pytest.raises(MeasureError):
+        groups.offsets(trim_log(-100).replace("trim_point 32 -100", "trim_point 32 x"))
+
+
+# Figures, statistics and sections
+
+def test_figures_are_parsed_and_repeats_must_agree():
+    text = "settle_ns = 151.2\nt1r = 2.5e-06 targ=2.5e-06\nnote = text\nsettle_ns = 151.2\n"
+    assert records.parse_figures(text) == {"settle_ns": 151.2}
+    with pytest.raises(MeasureError):
+        records.parse_figures("a = 1\na = 2\n")
+    with pytest.raises(MeasureError):
+        records.parse_figures("a = nan\n")
+
+
+def test_missing_figure_fails():
+    with pytest.raises(MeasureError, match="cm_end_so2_mv"):
+        records.need({"cm_end_so1_mv": 1.0}, ["cm_end_so1_mv", "cm_end_so2_mv"], "run")
+
+
+def test_statistics_and_worst_in_both_orders():
+    mean, sigma, worst = records.statistics([2.0, -3.0])
+    assert mean == pytest.approx(-0.5)
+    assert sigma == pytest.approx(np.std([2.0, -3.0], ddof=1))
+    assert worst == -3.0
+    assert records.statistics([-3.0, 2.0])[2] == -3.0
+    assert records.statistics([3.0, -2.0])[2] == 3.0
+
+
+def test_one_sample_is_no_sigma():
+    with pytest.raises(MeasureError):
+        records.statistics([1.0])
+
+
+def test_section_is_replaced_in_place():
+    text = "# Title\n\n## First\n\nold one\n\n## Second\n\nkeep\n"
+    updated = records.replace_section(text, "Title", "First", "new one")
+    assert updated == "# Title\n\n## First\n\nnew one\n\n## Second\n\nkeep\n"
+    last = records.replace_section(updated, "Title", "Second", "changed")
+    assert last.endswith("## Second\n\nchanged\n") and "new one" in last
+
+
+def test_new_section_goes_at_the_end_of_a_new_file():
+    assert records.replace_section("", "Title", "First", "body") == "# Title\n\n## First\n\nbody\n"
+
+
+def test_sample_folders_sorted_by_seed(tmp_path):
+    for seed in (430002, 430001):
+        (tmp_path / "spec" / "loop" / f"tt_sample_{seed}").mkdir(parents=True)
+    assert list(records.sample_folders(tmp_path, "loop", "tt")) == [430001, 430002]
+    with pytest.raises(MeasureError):
+        records.sample_folders(tmp_path, "loop", "slow_cold")
+
+
+# Loop latch and pilot
+
+def loop_sample(so1, so2=25.0, so3=32.0):
+    return {"gain": {"so1": so1, "so2": so2, "so3": so3}, "figures": None}
+
+
+def test_sign_change_and_collapse_are_latches():
+    samples = {1: loop_sample(31.0), 2: loop_sample(-30.0), 3: loop_sample(32.0), 4: loop_sample(15.0),
+               5: loop_sample(31.5)}
+    found = records.latched(samples)
+    assert set(found) == {2, 4}
+    assert "sign" in found[2]
+
+
+def test_no_latch_in_a_tight_spread():
+    assert records.latched({1: loop_sample(31.0), 2: loop_sample(30.0), 3: loop_sample(32.0)}) == {}
+
+
+def test_pilot_picks_the_widest_spread_in_either_order(monkeypatch):
+    spreads = {"tt": 0.5, "slow_cold": 1.5}
+    monkeypatch.setattr(records, "pilot_spread", lambda folder, corner: spreads[corner])
+    assert records.choose_point(Path("x"), ["tt", "slow_cold"])[0] == "slow_cold"
+    assert records.choose_point(Path("x"), ["slow_cold", "tt"])[0] == "slow_cold"
+    spreads.update(tt=2.0)
+    assert records.choose_point(Path("x"), ["slow_cold", "tt"])[0] == "tt"
+
+
+# Common mode at the phase ends
+
+def square(t, high_from, high_to):
+    """Return a phase that is high from high_from to high_to ns into each 1 us cycle, with 2 ns edges."""
+    phase = ((t - 1e-6) % 1e-6) * 1e9
+    rise = np.clip((phase - high_from) / 2, 0, 1)
+    fall = np.clip((high_to - phase) / 2, 0, 1)
+    level = np.minimum(rise, fall) * VDD
+    return np.where(t >= 1e-6, level, 0.0)
+
+
+def cm_record(path, levels):
+    """Write a run whose op-amps sit at VDD/2 + level in their on phases and at VDD off."""
+    t = np.arange(0, 21.6e-6, 1e-9)
+    ph1 = square(t, 6, 500)
+    ph2 = square(t, 506, 996)
+    columns = {"time": t, "v(xdut.ph1)": ph1, "v(xdut.ph2)": ph2}
+    for amplifier, phase in (("so1", ph1), ("so2", ph2), ("so3", ph2)):
+        common = np.where(phase > 0.99 * VDD, VDD / 2 + levels[amplifier], VDD)
+        names = records.AMPLIFIERS.index(amplifier)
+        positive, negative = (["v(xdut.out1p)", "v(xdut.out2p)", "v(outp)"][names],
+                              ["v(xdut.out1n)", "v(xdut.out2n)", "v(outn)"][names])
+        columns[positive] = common + 0.01
+        columns[negative] = common - 0.01
+    wave.write(path, columns)
+
+
+def test_cm_end_of_a_known_run(tmp_path):
+    path = tmp_path / "cm_end.txt"
+    cm_record(path, {"so1": 0.012, "so2": -0.004, "so3": 0.0})
+    data = wave.read(path, cm_post.COLUMNS)
+    levels = cm_post.measure(data, VDD)
+    assert levels["so1"] == pytest.approx(12.0, abs=0.05)
+    assert levels["so2"] == pytest.approx(-4.0, abs=0.05)
+    assert levels["so3"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_cm_end_of_a_short_run_fails(tmp_path):
+    path = tmp_path / "cm_end.txt"
+    cm_record(path, {"so1": 0.0, "so2": 0.0, "so3": 0.0})
+    data = wave.read(path, cm_post.COLUMNS)
+    short = {name: values[data["time"] < 15e-6] for name, values in data.items()}
+    with pytest.raises(MeasureError):
+        cm_post.measure(short, VDD)
+
+
+# Records from run folders
+
+def write_log(folder, name, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text(text)
+
+
+def test_crossing_rows_meet_miss_and_fail_to_run(tmp_path):
+    write_log(tmp_path / "slow_cold" / "spec" / "clkgen" / "slow_cold_temp_0.0_vdd_0.95", "run.log",
+              "dead12_ns = 4.1\nwidth1_ns = 460\n")
+    folder = "slow_cold_temp_0.0_vdd_0.95"
+    cases = [
+        ("clkgen", "clkgen", "slow_cold", folder, "ss", "dead12_ns", (3, None), "design"),
+        ("clkgen", "clkgen", "slow_cold", folder, "ss", "width1_ns", (470, None), "design"),
+        ("bias", "bias_op", "slow_cold", folder, "ss", "vcmi_v", (0.1, 0.4), "design"),
+    ]
+    text = records.crossings(tmp_path, cases, "make crossings")
+    assert "4.1, met" in text
+    assert "460, missed" in text
+    assert "failed to run" in text
+    assert "2 of 3 rows missed" in text
+
+
+def test_settle_record_needs_every_figure(tmp_path):
+    folder = tmp_path / "slow_cold" / "spec" / "settle" / "slow_cold_code_0.0_temp_0.0_vdd_0.95"
+    write_log(folder, "post.log", "settle_ns = 200\ncm_error_mv = 40\ncm_end_so1_mv = 3\ncm_end_so2_mv = 1\n")
+    points = [("slow_cold", "slow_cold_code_0.0_temp_0.0_vdd_0.95", "ss", 0)]
+    with pytest.raises(MeasureError, match="cm_end_so3_mv"):
+        records.settle_codes(tmp_path, points, "make settle-trim-codes")
+    (folder / "post.log").write_text((folder / "post.log").read_text() + "cm_end_so3_mv = -2\n")
+    assert "| ss | 0 | 200.0 | 40.00 | +3.00 | +1.00 | -2.00 |" in records.settle_codes(tmp_path, points, "make")
+
+
+def test_held_offset_record_from_a_summary(tmp_path):
+    offsets = {"1": {"1.1": 1.0, "1.3": 1.5}, "2": {"1.1": -2.0, "1.3": -2.2}}
+    drift, _, _ = offset_drift.summary(offsets)
+    offset_drift.write_summary(tmp_path / "summary.csv", offsets, drift)
+    text = records.held_offset(tmp_path, "make held-offset-caps")
+    three_sigma = 3 * np.std([0.5, -0.2], ddof=1)
+    assert f"three sigma is {three_sigma:.2f} mV" in text
+    assert "| 2 | -2.000 | -2.200 | -0.200 |" in text
+    assert "make held-offset-caps" in text
+
+
+def test_run_folders_follow_the_pinned_point():
+    assert plan.pinned_folder("slow_cold", 0.95, 0) == "slow_cold_temp_0.0_vdd_0.95"
+    assert plan.pinned_folder("fast_hot", 1.3, 70, 63) == "fast_hot_code_63.0_temp_70.0_vdd_1.3"
+    assert [point[3] for point in plan.settle_points()] == [0, 63, 0, 63]
+    cases = plan.crossing_cases()
+    assert len(cases) == len(plan.CROSSING_POINTS) * len(plan.CROSSING_FIGURES)
+
+
+def test_sweeps_configuration_tracks_the_sign_off_one():
+    import tomllib
+
+    sweeps = tomllib.loads((ROOT / "sweeps" / "sweeps.toml").read_text())
+    signoff = tomllib.loads((ROOT / "signoff" / "rajah.toml").read_text())
+    assert sweeps["library"]["cells"] == signoff["library"]["cells"]
+    assert sweeps["spice"] == signoff["spice"]
+    loop = {bench["name"]: bench for bench in signoff["bench"]}["loop"]
+    assert {bench["name"]: bench for bench in sweeps["bench"]}["loop"] == loop
+
+
+def test_new_section_keeps_the_document_order():
+    order = ("First", "Second", "Third")
+    text = "# Title\n\n## Third\n\nlast\n"
+    text = records.replace_section(text, "Title", "First", "one", order=order)
+    text = records.replace_section(text, "Title", "Second", "two", order=order)
+    assert [line for line in text.splitlines() if line.startswith("## ")] == ["## First", "## Second", "## Third"]
+
+
+def test_settle_codes_with_identical_figures_fail(tmp_path):
+    figures = "settle_ns = 200\ncm_error_mv = 40\ncm_end_so1_mv = 3\ncm_end_so2_mv = 1\ncm_end_so3_mv = -2\n"
+    points = []
+    for code in (0, 63):
+        name = f"slow_cold_code_{code:.1f}_temp_0.0_vdd_0.95"
+        write_log(tmp_path / "slow_cold" / "spec" / "settle" / name, "post.log", figures)
+        points.append(("slow_cold", name, "ss", code))
+    with pytest.raises(MeasureError, match="no effect"):
+        records.settle_codes(tmp_path, points, "make")

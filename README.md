@@ -77,17 +77,24 @@ Run the unit tests and every sign-off check, then print the pending list:
 
 | Cell | Ports | Contents |
 |---|---|---|
-| `rajah` (top) | `inp inn outp outn clk iref t0 t1 t2 t3 t4 t5 vdd vss` | 29 nMOS switches, cell instances, wire loads |
+| `rajah` (top) | `inp inn outp outn clk iref rst t0 t1 t2 t3 t4 t5 vdd vss` | 38 nMOS switches, cell instances, wire loads |
 | `so_opamp` | `inp inn outp outn on onb hold trp trn vbt vbp vbn vdd vss` | two-stage switched op-amp with charge-sharing CMFB |
 | `trim_dac` | `t0 t1 t2 t3 t4 t5 trp trn itrim vdd vss` | six steered binary currents of iref/64 per unit |
 | `clkgen` | `clk ph1 ph1b ph1e ph2 ph2b ph2e ph2d vdd vss` | non-overlapping phases, early phases, drivers |
-| `bias` | `iref vbt vbt1 vbp vbn vcmi itrim vdd vss` | mirrors, output-stage replica for `vbn`, `vcmi` |
+| `bias` | `iref vbt vbt1 vbp vbn vcmi itrim vdd vss` | mirrors, op-amp replica and its amplifier for `vbn`, `vcmi` |
 | `caps_so1`, `caps_so2`, `caps_so3` | plates by name | 7 um x 7 um `cap_cmim` units (`tools/caps.py`) |
 
 The op-amp is on while its phase is high (SO1 in ph1, SO2 and SO3 in ph2). Off, a switch opens the output stage's
-common source and its pMOS sources pull both outputs to VDD, while the tail current moves into the first-stage loads.
-At turn-on the level-shift capacitor injects Cls VDD into `cmfb`, and charge sharing with the two sense capacitors
-brings the output common mode down to VDD/2. `cmfb` is held at `vbn` by the early clock of the off phase.
+common source and its pMOS sources pull both outputs to VDD. Switches in the first-stage loads' drains open at the
+same time, and the tail and trim currents run into the loads, so the first-stage outputs float and ride VDD/2 up
+with the outputs through the Miller capacitors. At turn-on the output stage starts first and brings the outputs
+back on that stored charge, and the first stage follows 10 to 40 ns later. The level-shift capacitor injects
+Cls VDD into `cmfb`, and charge sharing with the two sense capacitors brings the output common mode down to VDD/2.
+`cmfb` is held at `vbn` by the early clock of the off phase. The bias cell sets `vbn` with an amplifier that holds
+a quarter-size replica of the output stage at VDD/2.
+
+Hold `rst` high at power-up. While it is high, each virtual ground is tied to `vcmi` in its own op-amp's on phase,
+so the integrators start empty. Release it after the clock has run for two cycles or more.
 
 Drive `iref` with 1 uA into the pin. The trim code is offset binary: codes 31 and 32 straddle zero, and a high
 bit steers its current into the side of SO1's input pair that moves the output down.
@@ -97,16 +104,18 @@ bit steers its current into the side of SO1's input pair that moves the output d
 | Bench | Kind | Figures | Cycles |
 |---|---|---|---|
 | `response` | deck, step and 5 kHz tone, two-pole fit | `error5k_pct gain_db f3db_khz` | 132 |
-| `settle` | deck, 0.5 V step reversed at cycle 21 | `settle_ns cm_error_mv` | 76 |
-| `startup` | deck, 2 us supply ramp | `cm_error_mv`, virtual-ground common modes | 43 |
+| `settle` | deck, 0.5 V step reversed at cycle 21, 0.1% band of each phase's final value | `settle_ns cm_error_mv` | 76 |
+| `startup` | deck, 2 us supply ramp, reset released at cycle 2.7 | `cm_error_mv`, virtual-ground common modes | 41 |
 | `supply` | deck, half-scale 5 kHz tone | `idd_ua` | 50 |
 | `loop` | command, double injection in the on state | `pm_diff_deg pm_cm_deg` | AC |
 | `trim` | command, DC bit weights and filter transient | `untrimmed_mv step_mv range_mv` | 60 at tt |
 | `noise` | command, `.noise` per op-amp plus kT/C | `input_uvrms` (an estimate) | AC |
 | `clkgen`, `trim_dac` | block decks, run by hand at the crossings | dead times, widths, bit weights | 4, DC |
 
-Every deck drives `clk` through 1 kOhm with 2 ns edges, the inputs through 10 kOhm per side, `iref` from a source
-with 50 MOhm of output resistance, and loads `outp` and `outn` with 0.5 pF each, sampled in ph2 like the next stage.
+Every deck drives `clk` through 1 kOhm with 2 ns edges, the inputs, `rst` and the trim pins through 10 kOhm, `iref`
+from a source with 50 MOhm of output resistance, and loads `outp` and `outn` with 0.5 pF each. The next stage
+samples on ph2e onto its own 0.2 V reference and is shorted in ph1. The decks start from a defined state
+(`benches/start.sp`): clock low, reset high and the floating plates at `vcmi`.
 Outputs are judged only in their own op-amp's on phase. The measurement code is in `measure/` with its tests in
 `tests/`.
 

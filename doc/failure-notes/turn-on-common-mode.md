@@ -13,3 +13,11 @@ Fix so far: the tail went to 8 uA with 6 kOhm more degeneration, which keeps the
 recharge current. The settle bench at ss then gave 37 to 82 mV over its four points (schematic). Supply current
 rose to 94.5 uA at tt, 1.0 V. The row `cm_turn_on` stays open and listed, with `startup`, which judges the same
 window.
+
+Fix: the repaired op-amp keeps the Miller charge across the off phase instead of returning it at every
+turn-on. While off, drain switches part the first-stage outputs from their loads, the tail and the trim current
+run into the loads so that these keep their operating point, and the pair's sources float. The first-stage
+outputs then ride VDD/2 up and down with the outputs through Cc. At turn-on the first stage waits about 10 to
+40 ns (`ond`, a slow inverter chain inside the op-amp), so the drivers bring the outputs back on the stored charge
+alone before the loads reconnect. The tail went back to 4 uA and the degeneration to the trim resistor alone. The
+figures of the repaired op-amp are in the README's results table.
