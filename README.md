@@ -17,36 +17,38 @@ current trim on the first op-amp's input pair takes out the output offset; its b
 
 ## Results
 
-All figures come from the CI run of `signoff run signoff/rajah.toml` on commit 416e815 (schematic), over tt, ss and
-ff at 0.95 V and 1.3 V and 0 C and 70 C (12 points), unless the row names fewer. The noise estimate failed in that run (the bench could not read the fractional
-capacitor units); the figure shown comes from `signoff sim signoff/rajah.toml noise --corner tt` after the fix.
+All figures come from the CI run of commit 2d82ce0 (`.ci/run` in a fresh clone with an empty HOME, schematic),
+over tt, ss and ff at 0.95 V and 1.3 V and 0 C and 70 C (12 points), unless the row names fewer. That run ended
+SIGNOFF FAIL. 11 of the 25 `response` and `settle` runs and 7 of the 20 `trim` transients stopped with a time step
+too small, 12 to 40 ns after a clock edge, so the rows that these benches judge were not measured at every point.
+The ranges below are those of the runs that completed.
 
 | Row | Specification's limit | Result on the schematic | Status |
 |---|---|---|---|
-| `main_typical` | 5 kHz error 10% or less, tt | 2.11% (gain -0.044 dB, f3db 9.83 kHz) | met |
-| `main_corners` | 10% or less, every point | 1.26% to 4.88% | met |
-| `f3db` | 9.2 kHz to 10.8 kHz | 9.50 kHz to 10.02 kHz | met |
-| `gain` | -0.3 dB to 0.3 dB | -0.148 dB to +0.015 dB | met |
-| `settling` | 400 ns or less | 151 ns to 253 ns | met |
-| `cm_turn_on` | 30 mV or less, 100 ns after turn-on | 37 mV to 82 mV | missed, listed |
-| `pm_diff` | 55 deg or more | 63.8 deg to 72.2 deg | met |
-| `pm_cm` | 55 deg or more | 109.7 deg to 112.2 deg | met |
-| `startup` | 30 mV or less from the tenth cycle | 42 mV to 120 mV | missed, listed |
-| `supply_current` | 100 uA or less, tt, 1.0 V | 94.5 uA | met |
-| `trim_step` | 0.8 mV or less, 3 samples a point | 0.26 mV to 0.63 mV | met |
-| `offset_untrimmed` | reported | 17.1 mV sigma over 20 samples, tt | reported |
-| `trim_range` | reported, goal 4 sigma | 15.7 mV mean, 0.92 sigma of the untrimmed offset | goal missed, listed |
+| `main_typical` | 5 kHz error 10% or less, tt | not measured (the run stopped at 37 us) | open, listed |
+| `main_corners` | 10% or less, every point | 0.95% to 1.04% in the 6 of 12 runs that completed | open, listed |
+| `f3db` | 9.2 kHz to 10.8 kHz | 10.00 kHz to 10.07 kHz in 6 of 12 runs | open, listed |
+| `gain` | -0.3 dB to 0.3 dB | -0.009 dB to +0.046 dB in 6 of 12 runs | open, listed |
+| `settling` | 400 ns or less | 226 ns to 327 ns in 8 of 12 runs | open, listed |
+| `cm_turn_on` | 30 mV or less, 100 ns after turn-on | 13.7 mV to 24.6 mV in 8 of 12 runs | open, listed |
+| `pm_diff` | 55 deg or more | 59.0 deg to 71.6 deg | met |
+| `pm_cm` | 55 deg or more | 116.5 deg to 134.7 deg | met |
+| `startup` | 30 mV or less from the tenth cycle | 12.2 mV to 23.6 mV | met |
+| `supply_current` | 100 uA or less, tt, 1.0 V | 79.8 uA (the plan's budget is 80 uA) | met |
+| `trim_step` | 0.8 mV or less, 3 samples a point | 0.57 mV to 0.74 mV | met |
+| `offset_untrimmed` | reported | 5.2 mV sigma over the 13 of 20 samples that completed, tt | not measured over 20 |
+| `trim_range` | reported, goal 4 sigma | 19.5 mV mean over 13 samples, 3.7 sigma of the untrimmed offset | goal not measured over 20 |
 | `offset_trimmed`, `offset_held` | 0.5 mV, 1 mV | not measured: the trim search runs on the model, not built yet | listed |
 | `thd`, `model_agreement` | -60 dB, 3% | not measured: the model is not built yet | listed |
-| `noise` (stretch) | 60 uVrms | 372 uVrms (an estimate from .noise and kT/C, `signoff sim` after the CI run) | stretch, missed |
+| `noise` (stretch) | 60 uVrms | 337 uVrms (an estimate from .noise and kT/C) | stretch, missed |
 
-The filter does its job at every point, with the op-amps' finite gain (about 55) taken into the capacitor
-ratios. Three things are short of the specification. The output common mode needs about 200 ns, not 100 ns, to
-come within 30 mV of VDD/2 after turn-on, because the first stage must recharge the Miller capacitors by VDD/2.
-The op-amp's input offset is several times its budget, so the trim reaches only about one sigma of the untrimmed
-offset. The capacitor-mismatch offset drifts 0.86 mV (three sigma) from 1.1 V to 1.3 V, which is more than the
-held-offset budget leaves (`doc/held-offset.md`). Each is listed in `signoff/pending` with its cause, and the design
-failures met so far are in `doc/failure-notes/`.
+The repaired op-amp keeps its Miller charge across the off phase, so the output common mode is within 25 mV of
+VDD/2 100 ns after turn-on wherever a run completed, against 37 to 82 mV before. The loop gains are 38 to 49 dB
+(`loop` bench), an op-amp gain of about 250, and the capacitor ratios are set for it. The op-amp's input offset is
+about 0.5 mV sigma (`make offset-groups`, `doc/mismatch.md`). What stops the transients is not found yet: the
+stops fall where the first stage turns on, on pins driven from the bench (`iref`, `clk`, `t0`), and the simulator
+settings tried against them are in `doc/simulator-settings.md`. Each open item is listed in `signoff/pending`, and
+the design failures met so far are in `doc/failure-notes/`.
 
 The schematic is hand-written SPICE with junction areas and estimated wire loads, simulated in ngspice 45 with the
 kit's models. No figure comes from a drawn layout or from the real-number model, which do not exist yet.
@@ -55,7 +57,8 @@ kit's models. No figure comes from a drawn layout or from the real-number model,
 
 The plot shows the differential input (a 0.2 V, 5 kHz tone from 10.2 us with a 0.2 V step at 30.2 us) and out3
 sampled at the end of each ph2, the only phase in which it is valid, from a `response` run at tt, 1.1 V, 27 C on the
-schematic (`signoff sim signoff/rajah.toml response --corner tt`, drawn by `tools/plot_response.py`).
+schematic of the first circuit (commit 416e815, `signoff sim signoff/rajah.toml response --corner tt`, drawn by
+`tools/plot_response.py`). It has not been redrawn for the repaired op-amp.
 
 ## Getting started
 
@@ -72,6 +75,17 @@ Run the unit tests and every sign-off check, then print the pending list:
     make test
 
 `.ci/run` installs the Python packages and runs `make test`.
+
+The longer sweeps run outside CI, each with its own make target, and write their records into `doc/`:
+
+| Target | Run | Record |
+|---|---|---|
+| `make offset-groups` | SO1's DC offset, 20 seeds, one device group mismatched at a time | `doc/mismatch.md` |
+| `make cm-mismatch` | each op-amp's common mode at its phase ends, 10 seeds, ss 0.95 V 0 C and ff 1.3 V 70 C | `doc/mismatch.md` |
+| `make loop-mismatch` | the `loop` bench over 200 samples at the point of least latch margin | `doc/mismatch.md` |
+| `make settle-trim-codes` | the `settle` bench at codes 0 and 63 | `doc/mismatch.md` |
+| `make held-offset-caps` | capacitor-mismatch offset at 1.1 V and 1.3 V, 12 seeds | `doc/held-offset.md` |
+| `make crossings` | each block's shortest bench at the crossings | `doc/crossings.md` |
 
 ## Blocks
 
@@ -121,13 +135,18 @@ Outputs are judged only in their own op-amp's on phase. The measurement code is 
 
 ## Simulator cost
 
-A transient bench costs 6.0 s (response deck, 10 ns steps) to 6.5 s (settle deck, 5 ns steps) of CPU per simulated
-clock cycle at tt, 1.1 V, 27 C, measured on 11-cycle runs with one ngspice thread each and seven runs on the eight
-cores. In the CI run, with eight runs at once, it was 8.6 to 11.2 s per cycle for `response` (13 runs of 132
-cycles), 8.9 to 12.7 s for `settle` (12 runs of 76) and 8.7 to 11.3 s for `startup` (12 runs of 43). The clock
-generator's edges set the number of time steps, and device evaluation takes most of the time (23.4 s of
-25.9 s in a 3-cycle run at tt, 1.3 V, 70 C).
+The sign-off runs `reltol=5e-4 abstol=1e-11 vntol=1e-5 method=gear` (`doc/simulator-settings.md`). In the CI run
+of commit 2d82ce0, with eight runs at once on the eight cores, the runs took:
 
-The whole CI run (`.ci/run` in a fresh clone, empty HOME) took 85 minutes on this machine (8 cores), against the 30-minute aim. `response` dominates, with
-about 1,700 of the 4,100 simulated cycles, followed by the `trim` bench's 20 untrimmed-offset transients and
-`settle`.
+| Bench | Runs | Wall time a run | A simulated cycle |
+|---|---|---|---|
+| `response` | 13 | 67 s to 541 s | 2.4 s (mean over the runs, stopped ones included) |
+| `settle` | 12 | 56 s to 303 s | 2.9 s |
+| `startup` | 12 | 121 s to 162 s | 3.3 s |
+| `supply` | 1 | 175 s | 3.5 s |
+| `trim` | 56 | 1 s to 164 s | DC points and 20 transients |
+| `loop`, `noise` | 13 | 4 s to 7 s | AC |
+
+The times are read from each run folder's first and last file, so they include the post-processing. The whole CI
+run took 24.8 minutes (`.ci/run` prints its wall time), with 18 transients stopped early. A run in which every
+transient completes will take longer.

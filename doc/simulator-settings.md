@@ -352,6 +352,12 @@ judge), the four decks that had stopped at `reltol=5e-4` or `1e-3` (`response` t
 without the capacitor had already run the startup deck at ss through (`reltol=5e-4` with the looser tolerances,
 `reltol=2e-4` at 1.36 times the CPU, or `maxord=2 trtol=1`).
 
+This did not hold over a whole run. The CI run of commit 2d82ce0 at these options stopped 7 of 13 `response`
+runs, 4 of 12 `settle` runs and 7 of 20 `trim` transients the same way (nodes `iref` and `clk`, 12 to 40 ns
+after a clock edge), while all 12 `startup` runs completed. The looser `abstol` and `vntol` may have made it
+worse than `reltol=5e-4` alone (3 stops in 16 runs), but that was not run side by side, and no setting has yet been
+shown to run every transient through.
+
 The `trim` bench solves its DC operating points with `reltol=1e-4` from its own `.option` line, because its
 offsets are of the size of the error that reltol=1e-3 allows on a node. Its transient of the whole filter runs at
 the sign-off setting, where setting A would give an untrimmed offset up to 0.36 mV different (`response` at tt above).
