@@ -6,7 +6,7 @@
 XMtail tail vbt vdd vdd sg13_lv_pmos w=16u l=2u ng=8 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * delayed turn-on for the first stage
-* ond rises about 20 ns after on and falls with it. Until then the first stage stays off and its outputs
+* ond rises 10 to 40 ns after on and falls with it. Until then the first stage stays off and its outputs
 * float, so the drivers bring the outputs down on the Miller charge alone.
 XMd1p d1 onb vdd vdd sg13_lv_pmos w=0.3u l=3u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMd1n d1 onb vss vss sg13_lv_nmos w=0.3u l=3u as=0.1p ad=0.1p ps=1.28u pd=1.28u
@@ -47,7 +47,7 @@ XCtsrc tsrc vss cap_cmim w=14u l=14u
 XMpairp o1p inp sp tsrc sg13_lv_pmos w=40u l=1.5u ng=4 as=10.2p ad=10.2p ps=50.72u pd=50.72u
 XMpairn o1n inn sn tsrc sg13_lv_pmos w=40u l=1.5u ng=4 as=10.2p ad=10.2p ps=50.72u pd=50.72u
 
-* loads: diode plus a cross pair at 0.9 of its width, 42 um2 a side at low gm/I for matching
+* loads: diode plus a cross pair at 0.9 of its width, 46 um2 a side at low gm/I for matching
 XMldp dp dp vss vss sg13_lv_nmos w=3u l=8u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMldn dn dn vss vss sg13_lv_nmos w=3u l=8u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMlxp dp dn vss vss sg13_lv_nmos w=2.7u l=8u as=0.92p ad=0.92p ps=6.08u pd=6.08u

@@ -21,7 +21,9 @@ All figures come from the CI run of commit 2d82ce0 (`.ci/run` in a fresh clone w
 over tt, ss and ff at 0.95 V and 1.3 V and 0 C and 70 C (12 points), unless the row names fewer. That run ended
 SIGNOFF FAIL. 11 of the 25 `response` and `settle` runs and 7 of the 20 `trim` transients stopped with a time step
 too small, 12 to 40 ns after a clock edge, so the rows that these benches judge were not measured at every point.
-The ranges below are those of the runs that completed.
+The ranges below are those of the runs that completed. The CI run of commit b9e7bd5, which adds those rows
+to `signoff/pending` and changes no circuit, bench or setting, gave the same figures and ended SIGNOFF OPEN in
+24.5 minutes.
 
 | Row | Specification's limit | Result on the schematic | Status |
 |---|---|---|---|
