@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import loop  # noqa: E402
-from measure.wave import MeasureError, finite  # noqa: E402
+from measure.wave import MeasureError, Run, finite  # noqa: E402
 
 AMPLIFIERS = ("so1", "so2", "so3")
 RUNS = ("dv", "di", "cv", "ci")
@@ -324,18 +324,12 @@ def simulate(directory, header, netlist):
 
 def main():
     try:
-        directory = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        vdd = finite(os.environ.get("SIGNOFF_VDD"), "SIGNOFF_VDD")
-    except KeyError as error:
-        progress(f"error: {error.args[0]} is not set")
-        return 1
+        run = Run(os.environ, temperature=False)
     except MeasureError as error:
         progress(f"error: {error}")
         return 1
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
-    progress(f"loop bench at {corner}, {vdd} V, {os.environ.get('SIGNOFF_TEMP', '?')} C in {directory}")
+    directory, header, netlist, vdd = run.directory, run.header, run.netlist, run.vdd
+    progress(f"loop bench at {run.corner}, {vdd} V, {run.temp_label} C in {directory}")
 
     try:
         data = simulate(directory, header, netlist)

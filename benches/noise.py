@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import loop as loop_bench  # noqa: E402
 from measure import loop, noise  # noqa: E402
-from measure.wave import MeasureError, finite  # noqa: E402
+from measure.wave import MeasureError, Run, finite  # noqa: E402
 
 AMPLIFIERS = ("so1", "so2", "so3")
 SWEEP = "dec 20 10 1g"
@@ -118,18 +118,13 @@ def simulate(directory, header, netlist, sizes):
 
 def main():
     try:
-        directory = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        vdd = finite(os.environ.get("SIGNOFF_VDD"), "SIGNOFF_VDD")
-        temp = finite(os.environ.get("SIGNOFF_TEMP"), "SIGNOFF_TEMP")
-    except KeyError as error:
-        progress(f"error: {error.args[0]} is not set")
-        return 1
+        run = Run(os.environ, temperature=True)
     except MeasureError as error:
         progress(f"error: {error}")
         return 1
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    directory, header, netlist, vdd = run.directory, run.header, run.netlist, run.vdd
+    temp = run.temp
+    corner = run.corner
     progress(f"noise bench at {corner}, {vdd} V, {temp} C in {directory}")
     progress("note: estimate from .noise of each on-state op-amp and the sampled kT/C of the switched "
              "capacitors, because ngspice has no periodic noise analysis")

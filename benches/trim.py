@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import trimbench  # noqa: E402
-from measure.wave import MeasureError, finite, read  # noqa: E402
+from measure.wave import MeasureError, Run, finite, read  # noqa: E402
 
 FAILURES = ("error", "aborted", "singular matrix", "timestep too small", "no convergence", "iteration limit")
 
@@ -199,19 +199,13 @@ def measure(directory, header, netlist, vdd, untrimmed_run):
 
 def main():
     try:
-        directory = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        vdd = finite(os.environ.get("SIGNOFF_VDD"), "SIGNOFF_VDD")
-        temp = finite(os.environ.get("SIGNOFF_TEMP"), "SIGNOFF_TEMP")
-    except KeyError as error:
-        progress(f"error: {error.args[0]} is not set")
-        return 1
+        run = Run(os.environ, temperature=True)
     except MeasureError as error:
         progress(f"error: {error}")
         return 1
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
-    seed = os.environ.get("SIGNOFF_SEED", "?")
+    directory, header, netlist, vdd = run.directory, run.header, run.netlist, run.vdd
+    temp = run.temp
+    corner, seed = run.corner, run.seed
     progress(f"trim bench at {corner}, {vdd} V, {temp} C, seed {seed} in {directory}")
 
     untrimmed_run = at_untrimmed_point(corner, vdd, temp)

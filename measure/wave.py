@@ -2,6 +2,7 @@
 
 import math
 import os
+from pathlib import Path
 
 import numpy as np
 
@@ -81,3 +82,20 @@ def finite(value, what):
     if not math.isfinite(number):
         raise MeasureError(f"{what} is not finite")
     return number
+
+
+class Run:
+    """The run that `signoff` hands a command bench, read from its SIGNOFF_* environment."""
+
+    def __init__(self, environ, temperature=False):
+        try:
+            self.directory = Path(environ["SIGNOFF_DIR"]).resolve()
+            self.header = Path(environ["SIGNOFF_HEADER"]).resolve()
+            self.netlist = Path(environ["SIGNOFF_NETLIST"]).resolve()
+        except KeyError as error:
+            raise MeasureError(f"{error.args[0]} is not set") from None
+        self.vdd = finite(environ.get("SIGNOFF_VDD"), "SIGNOFF_VDD")
+        self.temp = finite(environ.get("SIGNOFF_TEMP"), "SIGNOFF_TEMP") if temperature else None
+        self.corner = environ.get("SIGNOFF_CORNER", "?")
+        self.seed = environ.get("SIGNOFF_SEED", "?")
+        self.temp_label = environ.get("SIGNOFF_TEMP", "?")

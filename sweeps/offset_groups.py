@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import trimbench  # noqa: E402
-from measure.wave import MeasureError, finite  # noqa: E402
+from measure.wave import MeasureError, Run, finite  # noqa: E402
 
 # so_opamp groups by instance-name prefix; the longest matching prefix wins
 GROUPS = {
@@ -185,17 +185,12 @@ def offsets(log):
 
 def main():
     try:
-        directory = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        vdd = finite(os.environ.get("SIGNOFF_VDD"), "SIGNOFF_VDD")
-    except KeyError as error:
-        progress(f"error: {error.args[0]} is not set")
-        return 1
+        run = Run(os.environ, temperature=False)
     except MeasureError as error:
         progress(f"error: {error}")
         return 1
-    progress(f"offset groups at {os.environ.get('SIGNOFF_CORNER', '?')}, seed {os.environ.get('SIGNOFF_SEED', '?')}"
+    directory, header, netlist, vdd = run.directory, run.header, run.netlist, run.vdd
+    progress(f"offset groups at {run.corner}, seed {run.seed}"
              f" in {directory}")
 
     try:

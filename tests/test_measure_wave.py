@@ -78,3 +78,33 @@ def test_finite_rejects_bad_numbers():
     for value in (None, "", "abc", "nan", float("inf")):
         with pytest.raises(MeasureError):
             wave.finite(value, "vdd")
+
+
+def signoff_environment(tmp_path):
+    return {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+            "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_VDD": "0.95",
+            "SIGNOFF_TEMP": "70", "SIGNOFF_CORNER": "ss", "SIGNOFF_SEED": "3"}
+
+
+def test_run_reads_the_signoff_environment(tmp_path):
+    run = wave.Run(signoff_environment(tmp_path), temperature=True)
+    assert run.directory == tmp_path.resolve()
+    assert run.netlist.name == "cells.spice" and run.header.name == "header.spice"
+    assert run.vdd == 0.95 and run.temp == 70.0
+    assert (run.corner, run.seed) == ("ss", "3")
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"])
+def test_run_without_a_variable_raises(tmp_path, name):
+    environ = signoff_environment(tmp_path)
+    del environ[name]
+    with pytest.raises(MeasureError, match=name):
+        wave.Run(environ)
+
+
+def test_run_with_a_garbled_temperature_raises(tmp_path):
+    environ = signoff_environment(tmp_path)
+    environ["SIGNOFF_TEMP"] = "hot"
+    assert wave.Run(environ).temp is None
+    with pytest.raises(MeasureError, match="SIGNOFF_TEMP"):
+        wave.Run(environ, temperature=True)
