@@ -17,13 +17,13 @@ current trim on the first op-amp's input pair takes out the output offset; its b
 
 ## Results
 
-All figures come from the CI run of commit 2d82ce0 (`.ci/run` in a fresh clone with an empty HOME, schematic),
+All figures come from the CI run of commit 80f20b2 (`.ci/run` in a fresh clone with an empty HOME, schematic),
 over tt, ss and ff at 0.95 V and 1.3 V and 0 C and 70 C (12 points), unless the row names fewer. That run ended
-SIGNOFF FAIL. 11 of the 25 `response` and `settle` runs and 7 of the 20 `trim` transients stopped with a time step
-too small, 12 to 40 ns after a clock edge, so the rows that these benches judge were not measured at every point.
-The ranges below are those of the runs that completed. The CI run of commit b9e7bd5, which adds those rows
-to `signoff/pending` and changes no circuit, bench or setting, gave the same figures and ended SIGNOFF OPEN in
-24.5 minutes.
+SIGNOFF OPEN (exit 0) in 26.6 minutes (1593 s). 11 of the 25 `response` and `settle` runs and 7 of the 20 `trim`
+transients stopped with a time step too small, 1 to 41 ns after a clock edge, so the rows that these benches judge
+were not measured at every point and stay in `signoff/pending`. The ranges below are those of the runs that
+completed. The CI runs of commits 2d82ce0 and b9e7bd5, with the same circuit, benches and settings, gave the same
+figures and stopped the same runs at the same times.
 
 | Row | Specification's limit | Result on the schematic | Status |
 |---|---|---|---|
@@ -47,9 +47,13 @@ to `signoff/pending` and changes no circuit, bench or setting, gave the same fig
 The repaired op-amp keeps its Miller charge across the off phase, so the output common mode is within 25 mV of
 VDD/2 100 ns after turn-on wherever a run completed, against 37 to 82 mV before. The loop gains are 38 to 49 dB
 (`loop` bench), an op-amp gain of about 250, and the capacitor ratios are set for it. The op-amp's input offset is
-about 0.5 mV sigma (`make offset-groups`, `doc/mismatch.md`). What stops the transients is not found yet: the
-stops fall where the first stage turns on, on pins driven from the bench (`iref`, `clk`, `t0`), and the simulator
-settings tried against them are in `doc/simulator-settings.md`. Each open item is listed in `signoff/pending`, and
+about 0.5 mV sigma (`make offset-groups`, `doc/mismatch.md`). The transient stops are not fixed.
+They are traced to single Newton steps that throw small nodes of the clock generator (its series stacks and the
+`ph2d` latch) and of the op-amps far off at a clock edge, after which ngspice's retries start the kit's OSDI
+devices from the failed iterate; the pins that the message names (`iref`, `clk`, `t0`) are only the first nodes in
+ngspice's order. The search and four recorded attempts are in the failure note "Whole-filter transients stop with
+a time step too small" (`doc/failure-notes/transient-stops.md`), and the settings compared are in
+`doc/simulator-settings.md`. Each open item is listed in `signoff/pending`, and
 the design failures met so far are in `doc/failure-notes/`.
 
 The schematic is hand-written SPICE with junction areas and estimated wire loads, simulated in ngspice 45 with the
@@ -138,17 +142,17 @@ Outputs are judged only in their own op-amp's on phase. The measurement code is 
 ## Simulator cost
 
 The sign-off runs `reltol=5e-4 abstol=1e-11 vntol=1e-5 method=gear` (`doc/simulator-settings.md`). In the CI run
-of commit 2d82ce0, with eight runs at once on the eight cores, the runs took:
+of commit 80f20b2, with eight runs at once on the eight cores, the runs took:
 
 | Bench | Runs | Wall time a run | A simulated cycle |
 |---|---|---|---|
-| `response` | 13 | 67 s to 541 s | 2.4 s (mean over the runs, stopped ones included) |
-| `settle` | 12 | 56 s to 303 s | 2.9 s |
-| `startup` | 12 | 121 s to 162 s | 3.3 s |
-| `supply` | 1 | 175 s | 3.5 s |
-| `trim` | 56 | 1 s to 164 s | DC points and 20 transients |
-| `loop`, `noise` | 13 | 4 s to 7 s | AC |
+| `response` | 13 | 80 s to 588 s | 2.6 s (mean over the runs, stopped ones included) |
+| `settle` | 12 | 60 s to 328 s | 3.1 s |
+| `startup` | 12 | 130 s to 172 s | 3.6 s |
+| `supply` | 1 | 179 s | 3.6 s |
+| `trim` | 56 | 1 s to 162 s | DC points and 20 transients |
+| `loop`, `noise` | 13 | 4 s to 8 s | AC |
 
 The times are read from each run folder's first and last file, so they include the post-processing. The whole CI
-run took 24.8 minutes (`.ci/run` prints its wall time), with 18 transients stopped early. A run in which every
+run took 26.6 minutes (`.ci/run` prints its wall time), with 18 transients stopped early. A run in which every
 transient completes will take longer.

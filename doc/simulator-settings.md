@@ -1,7 +1,9 @@
 # Simulator settings
 
 Every simulation of the sign-off configuration runs with the one line of `[spice] options` in
-`signoff/rajah.toml`, which is now `reltol=1e-4 method=gear rshunt=1e11`. A transient of the whole filter (242 PSP
+`signoff/rajah.toml`, which is now `reltol=5e-4 abstol=1e-11 vntol=1e-5 method=gear rshunt=1e11` (see
+"Decision"). The comparison below was made when it was still `reltol=1e-4 method=gear rshunt=1e11`, setting A. A
+transient of the whole filter (242 PSP
 MOS, 19 `rppd` resistors and 355 `cap_cmim` units) spends most of its CPU in device evaluation at every time
 point, so the relative tolerance, which sets the number of time points, and the integration method set the cost of
 CI. The present setting is compared here with faster ones on the whole `response`, `settle` and `startup` benches,
@@ -357,6 +359,13 @@ runs, 4 of 12 `settle` runs and 7 of 20 `trim` transients the same way (nodes `i
 after a clock edge), while all 12 `startup` runs completed. The looser `abstol` and `vntol` may have made it
 worse than `reltol=5e-4` alone (3 stops in 16 runs), but that was not run side by side, and no setting has yet been
 shown to run every transient through.
+
+The 18 decks that stopped in the CI run of commit b9e7bd5 were then rerun to their end with one change each
+(failure note "Whole-filter transients stop with a time step too small"). `reltol=5e-4` with the default
+`abstol` and `vntol` stopped 9 of them, `reltol=2e-4` 4 of them at 1.2 to 1.3 times the time per deck, and
+`chgtol=1e-16` took 2 times the time of the first deck. No setting ran all 18 through, and the options were left
+as they are. The stops are traced to Newton steps that throw small nodes of the clock generator and the op-amps
+far off, from which ngspice's retries of the OSDI devices do not recover.
 
 The `trim` bench solves its DC operating points with `reltol=1e-4` from its own `.option` line, because its
 offsets are of the size of the error that reltol=1e-3 allows on a node. Its transient of the whole filter runs at

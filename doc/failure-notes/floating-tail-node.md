@@ -15,3 +15,4 @@ Fix: a 0.29 pF capacitor from `tsrc` to VSS holds the rise under VDD, and the si
 Still open: the CI run of commit 2d82ce0 (with the capacitor and these options) stopped 18 of its 45 transients
 the same way, on `iref` and on `clk`, 12 to 40 ns after a clock edge, which is where the first stages turn on. The
 rise of the floating sources was one cause, not the only one.
+The search that followed is in the failure note "Whole-filter transients stop with a time step too small".

@@ -1,0 +1,63 @@
+# Whole-filter transients stop with a time step too small
+
+The CI run of commit b9e7bd5 (schematic, sign-off options `reltol=5e-4 abstol=1e-11 vntol=1e-5 method=gear
+rshunt=1e11`) stopped 18 of its 45 transients with "Timestep too small": 7 of 13 `response` runs, 4 of 12
+`settle` runs and 7 of 20 `trim` transients. Every stop lies 1 to 41 ns after a clock edge. The node that the
+message names (`iref`, `clk`, once `t0`) is not where the trouble is.
+
+## What was found
+
+These runs were made outside CI with ngspice, on copies of the CI run's decks (the deck, its `cells.spice` and
+the kit's `.spiceinit` with one thread); the copies and scripts are not kept in the project.
+
+- ngspice is deterministic here: the `settle` deck at tt, 1.3 V, 70 C stops at 15.0185 us every time, so one deck
+  can be studied and changed one thing at a time.
+- With `set ngdebug`, ngspice reports NaN node voltages in the Newton iterations of the operating point, and the
+  kit's `r3_cmc` resistor model warns that a terminal voltage passed its `vmax` of 9.9e9 V in SO2's and SO3's
+  trim resistors. The iterations of the operating point reach such voltages on the nodes that float in DC while
+  an op-amp is off. The operating point still converges by gmin stepping.
+- The named node is the first free node in ngspice's node order (`iref` and `clk` are among the first nodes of
+  the deck). ngspice's convergence test reports the first node that fails, so a failure everywhere names `iref`.
+- A zero-current Verilog-A probe, compiled with OpenVAF and placed on every node of every cell, printed each
+  Newton iterate above 2 V without moving the solution (the `response` deck at ss, 1.3 V, 0 C with default
+  `abstol` and `vntol` stopped at 3.01692 us with and without the probes). Iterates of 2 to 50 V are common at
+  every edge and recover. They come most often from the clock generator's series-stack nodes (`req2_m`, `lq_m`,
+  `lqb_m`, `or2_m`, `clr_m`), the `ph2d` latch, each op-amp's `ond` and `hold`, and the trim nodes of SO2 and SO3,
+  which connect only to their trim switches. In the failing step, the attempt at 3.01718 us saw the `ph2d`
+  latch's stack node `lq_m` iterate above VDD; the retry at 3.01701 us, with a time step cut by 8, started from
+  a solution in which every node of the filter sat tens to tens of thousands of volts off, and every later retry
+  down to a 1.25e-20 s step failed.
+- The kit's MOS (PSP 103) and resistor (`r3_cmc`) models run as OSDI devices. ngspice's OSDI loader evaluates every
+  device at the last Newton iterate (`CKTrhsOld`), also in the first iteration after a rejected step, where
+  ngspice's own devices predict their voltages from the stored states of accepted time points; the kit's PSP 103
+  Verilog-A source has no `$limit` calls. One failed attempt therefore leaves every retry starting from the
+  failed iterate, and the step size collapses. This was read in ngspice's public source (the OSDI loader, the
+  Newton loop and the transient loop); it was not traced in a debug build.
+
+## Attempts
+
+The 18 stopped decks of that CI run were rerun to their end, each with one change to the sign-off options or the
+netlist. Attempt 1 ran eight decks at once; attempts 2 and 3 ran side by side, four decks each; attempt 4 ran
+beside a fifth setting (`reltol=5e-4 chgtol=1e-17`) that was stopped before any deck finished.
+
+| Attempt | Change | Decks stopped of 18 | Time per deck |
+|---|---|---|---|
+| 1 | junction areas of the slow delay-chain devices set to zero (a diagnostic, not a design) | 5 | `response` 394 to 465 s, `settle` 251 to 307 s |
+| 2 | default `abstol` and `vntol` (`reltol=5e-4` alone) | 9 | `response` 436 to 465 s, `settle` 261 s, `trim` 149 to 163 s |
+| 3 | `reltol=2e-4` | 4 | `response` 509 to 627 s, `settle` 324 to 361 s, `trim` 187 to 199 s (1.2 to 1.3 times attempt 2) |
+| 4 | `chgtol=1e-16` | not finished; stopped after the first deck | `response` 875 s (2.0 times attempt 2) |
+
+`itl4=30` and `itl4=100` did not move the stop of the `response` deck at ss, 1.3 V, 0 C (3.01692 us), and earlier
+`itl4=100`, `rshunt=1e9` and `xmu` had not moved others (the note "Simulator settings", section "Decision"). The first attempt is
+answered: the slow delay chains' first stages swing 0.4 to 0.5 V beyond the rails when a fast edge drives their
+large gates, but taking their junctions away did not end the stops. Since the stopped decks were picked for having
+stopped, a setting that leaves a few of them stopped is no better than chance at the CI's rate of 40% (7 of 18).
+Attempt 3 stopped fewer, which is not yet shown to hold over a whole run.
+
+## Status
+
+Not fixed. The sign-off options were not changed, so the figures and the stops of the CI runs stay as they were,
+and the rows whose runs stop stay in `signoff/pending`. The next steps are in the circuit: give the stack nodes
+and the `ph2d` latch of the clock generator, and the trim nodes of SO2 and SO3, defined capacitance or a defined
+voltage so that a Newton step cannot throw them far, and rerun the 18 decks. A transient that restarts from the
+last accepted point needs a change in ngspice, which is not the project's.
