@@ -23,7 +23,8 @@ SIGNOFF OPEN (exit 0) in 26.6 minutes (1593 s). 11 of the 25 `response` and `set
 transients stopped with a time step too small, 1 to 41 ns after a clock edge, so the rows that these benches judge
 were not measured at every point and stay in `signoff/pending`. The ranges below are those of the runs that
 completed. The CI runs of commits 2d82ce0 and b9e7bd5, with the same circuit, benches and settings, gave the same
-figures and stopped the same runs at the same times.
+figures and stopped the same runs at the same times. So did the clean-clone CI run of commit 6506e1f, which
+changes only the documents and the reasons in `signoff/pending`; it ended SIGNOFF OPEN in 24.0 minutes (1441 s).
 
 | Row | Specification's limit | Result on the schematic | Status |
 |---|---|---|---|

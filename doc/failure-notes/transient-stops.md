@@ -24,14 +24,14 @@ the kit's `.spiceinit` with one thread); the copies and scripts are not kept in 
   every edge and recover. They come most often from the clock generator's series-stack nodes (`req2_m`, `lq_m`,
   `lqb_m`, `or2_m`, `clr_m`), the `ph2d` latch, each op-amp's `ond` and `hold`, and the trim nodes of SO2 and SO3,
   which connect only to their trim switches. In the failing step, the attempt at 3.01718 us saw the `ph2d`
-  latch's stack node `lq_m` iterate above VDD; the retry at 3.01701 us, with a time step cut by 8, started from
-  a solution in which every node of the filter sat tens to tens of thousands of volts off, and every later retry
-  down to a 1.25e-20 s step failed.
+  latch's stack node `lq_m` iterate above VDD; in the retry at 3.01701 us, with a time step cut by 8, the probes saw
+  every node of the filter tens to tens of thousands of volts off from the first evaluations on, and every later
+  retry down to a 1.25e-20 s step failed.
 - The kit's MOS (PSP 103) and resistor (`r3_cmc`) models run as OSDI devices. ngspice's OSDI loader evaluates every
   device at the last Newton iterate (`CKTrhsOld`), also in the first iteration after a rejected step, where
   ngspice's own devices predict their voltages from the stored states of accepted time points; the kit's PSP 103
-  Verilog-A source has no `$limit` calls. One failed attempt therefore leaves every retry starting from the
-  failed iterate, and the step size collapses. This was read in ngspice's public source (the OSDI loader, the
+  Verilog-A source has no `$limit` calls. So after one failed attempt every retry can start from the failed
+  iterate, which fits the collapse of the step seen here. This was read in ngspice's public source (the OSDI loader, the
   Newton loop and the transient loop); it was not traced in a debug build.
 
 ## Attempts
