@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import loop  # noqa: E402
-from measure.wave import MeasureError, Run, finite  # noqa: E402
+from measure.wave import MeasureError, Run  # noqa: E402
 
 AMPLIFIERS = ("so1", "so2", "so3")
 RUNS = ("dv", "di", "cv", "ci")

@@ -122,9 +122,8 @@ def main():
     except MeasureError as error:
         progress(f"error: {error}")
         return 1
-    directory, header, netlist, vdd = run.directory, run.header, run.netlist, run.vdd
-    temp = run.temp
-    corner = run.corner
+    directory, header, netlist, vdd, temp, corner = (run.directory, run.header, run.netlist, run.vdd,
+                                                      run.temp, run.corner)
     progress(f"noise bench at {corner}, {vdd} V, {temp} C in {directory}")
     progress("note: estimate from .noise of each on-state op-amp and the sampled kT/C of the switched "
              "capacitors, because ngspice has no periodic noise analysis")

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import trimbench  # noqa: E402
-from measure.wave import MeasureError, Run, finite, read  # noqa: E402
+from measure.wave import MeasureError, Run, read  # noqa: E402
 
 FAILURES = ("error", "aborted", "singular matrix", "timestep too small", "no convergence", "iteration limit")
 
@@ -203,8 +203,7 @@ def main():
     except MeasureError as error:
         progress(f"error: {error}")
         return 1
-    directory, header, netlist, vdd = run.directory, run.header, run.netlist, run.vdd
-    temp = run.temp
+    directory, header, netlist, vdd, temp = run.directory, run.header, run.netlist, run.vdd, run.temp
     corner, seed = run.corner, run.seed
     progress(f"trim bench at {corner}, {vdd} V, {temp} C, seed {seed} in {directory}")
 

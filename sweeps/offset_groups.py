@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import trimbench  # noqa: E402
-from measure.wave import MeasureError, Run, finite  # noqa: E402
+from measure.wave import MeasureError, Run  # noqa: E402
 
 # so_opamp groups by instance-name prefix; the longest matching prefix wins
 GROUPS = {
