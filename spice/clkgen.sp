@@ -126,25 +126,14 @@ XMNf2d2 ph2_d3 ph2_d2 vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p 
 XMPf2d3 fb2 ph2_d3 vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMNf2d3 fb2 ph2_d3 vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* A NOR latch keeps ph2d high through the dead time after ph2, so the Cc6 plates
-* fall only once ph1 and its delayed copy (ph1_d3 low) are both high, and never rise early.
-* set ph2d with req2, clear it after ph1
-XMPclra clr_m ph1b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMPclrb clr ph1_d3 clr_m vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMNclra clr ph1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNclrb clr ph1_d3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPlqa lq_m clr vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMPlqb ph2d_q ph2d_qb lq_m vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMNlqa ph2d_q clr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNlqb ph2d_q ph2d_qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPlqba lqb_m req2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMPlqbb ph2d_qb ph2d_q lqb_m vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMNlqba ph2d_qb req2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNlqbb ph2d_qb ph2d_q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* ph2d is fb1 inverted: it falls one delay line after ph1 rises and rises as fb1 falls, which is
+* what lets req2 rise, so the Cc3 and Cc6 plates fall only once ph1 is established and rise with the
+* request for ph2, never early. No latch is needed, since fb1 is low exactly from the end of the
+* dead time after ph1 to one delay line after the next ph1 rise.
 
 * drive ph2d rail to rail for 1.1 pF (Cc3 and Cc6)
-XMPdda ph2d_a ph2d_qb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMNdda ph2d_a ph2d_qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPdda ph2d_a fb1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMNdda ph2d_a fb1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPddb ph2d_b ph2d_a vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2 as=1.632p ad=1.632p ps=10.96u pd=10.96u
 XMNddb ph2d_b ph2d_a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPddc ph2d ph2d_b vdd vdd sg13_lv_pmos w=18u l=0.13u ng=4 as=6.12p ad=6.12p ps=38.72u pd=38.72u

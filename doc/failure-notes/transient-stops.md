@@ -46,18 +46,40 @@ beside a fifth setting (`reltol=5e-4 chgtol=1e-17`) that was stopped before any 
 | 2 | default `abstol` and `vntol` (`reltol=5e-4` alone) | 9 | `response` 436 to 465 s, `settle` 261 s, `trim` 149 to 163 s |
 | 3 | `reltol=2e-4` | 4 | `response` 509 to 627 s, `settle` 324 to 361 s, `trim` 187 to 199 s (1.2 to 1.3 times attempt 2) |
 | 4 | `chgtol=1e-16` | not finished; stopped after the first deck | `response` 875 s (2.0 times attempt 2) |
+| 5 | the clock generator's `ph2d` NOR latch taken out; `ph2d` is `fb1` inverted (a design change, below) | 0 | `response` 432 to 532 s, `settle` 257 to 295 s, `trim` 141 to 168 s |
 
 `itl4=30` and `itl4=100` did not move the stop of the `response` deck at ss, 1.3 V, 0 C (3.01692 us), and earlier
 `itl4=100`, `rshunt=1e9` and `xmu` had not moved others (the note "Simulator settings", section "Decision"). The first attempt is
 answered: the slow delay chains' first stages swing 0.4 to 0.5 V beyond the rails when a fast edge drives their
 large gates, but taking their junctions away did not end the stops. Since the stopped decks were picked for having
 stopped, a setting that leaves a few of them stopped is no better than chance at the CI's rate of 40% (7 of 18).
-Attempt 3 stopped fewer, which is not yet shown to hold over a whole run.
+Attempt 3 stopped fewer, which is not yet shown to hold over a whole run. Attempt 5 ran the 11 `response` and
+`settle` decks eight at once and then the 7 `trim` decks six at once, each to its end.
+
+## Cause
+
+Most stops lie 15 to 25 ns after a phase starts (x.02 us after ph1 rises, x.515 us after ph2 rises), which is where
+the `ph2d` latch flips: it was cleared by `NOR(ph1b, ph1_d3)` once ph1 had been high for three slow inverters, and
+set by `req2`. A latch that flips passes through a point where its loop gain is above one and its Jacobian nearly
+singular, so a Newton step there can throw its nodes, and its series-stack node `lq_m`, far off; this is the
+attempt that the probes saw fail first. With the kit's models, whose retries start from the failed iterate, that
+one failure then took the whole filter with it.
+
+## Fix
+
+The latch was not needed. `fb1`, the last stage of the delay line from ph1 back to `req2`, is low from one delay
+line after ph1 falls to one delay line after the next ph1 rises, and its fall is what lets `req2` rise. Its
+complement therefore rises with the request for ph2 and falls only once ph1 is established, which is what the
+latch made. `ph2d` is now `fb1` through the three driver stages, and the latch's twelve devices and its three
+stack nodes are gone. In the clkgen bench (schematic, the four points of ff at 0.95 and 1.3 V, 0 and 70 C, run on
+a scratch copy beside the same run of the latch) `ph2d` falls 4.7 to 8.3 ns after ph1 rises, where the latch gave
+3.5 to 6.1 ns, and rises 0.3 to 0.5 ns before ph2 (0.1 to 0.6 ns); dead times, early phases and phase widths moved
+by 0.2 ns or less. At ss, 0.95 V, 0 C, its slowest point, `ph2d` falls 9.7 ns after ph1 rises and rises 0.9 ns
+before ph2, inside the dead time, while every switch on its plates' far nodes is open. The 18 decks then all ran to their end
+(attempt 5).
 
 ## Status
 
-Not fixed. The sign-off options were not changed, so the figures and the stops of the CI runs stay as they were,
-and the rows whose runs stop stay in `signoff/pending`. The next steps are in the circuit: give the stack nodes
-and the `ph2d` latch of the clock generator, and the trim nodes of SO2 and SO3, defined capacitance or a defined
-voltage so that a Newton step cannot throw them far, and rerun the 18 decks. A transient that restarts from the
-last accepted point needs a change in ngspice, which is not the project's.
+Fixed in the circuit, pending the whole CI on the change. The sign-off options are unchanged. The clock
+generator's other series stacks and the trim nodes of SO2 and SO3 are as they were: their Newton excursions
+recovered in every run seen here.
