@@ -1,7 +1,6 @@
 """Loop bench"""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import loop  # noqa: E402
-from measure.wave import MeasureError, Run  # noqa: E402
+from measure.wave import MeasureError, ngspice, open_run  # noqa: E402
 
 AMPLIFIERS = ("so1", "so2", "so3")
 RUNS = ("dv", "di", "cv", "ci")
@@ -21,7 +20,6 @@ SWEEP = "dec 40 1k 1g"
 # The lowest frequency stands for DC. Off-switch leakage at the virtual grounds adds some phase lead
 # there at ff and 70 C, so read |T| there, not at a lower frequency.
 GAIN_NAMES = {"diff": "gain_dc", "cm": "gain_cm"}
-FAILURES = ("error", "aborted", "singular matrix", "timestep too small", "no convergence")
 
 SWITCH = "sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u"
 INDUCTOR = "1g"
@@ -311,22 +309,13 @@ def simulate(directory, header, netlist):
     deck_path.write_text(body)
     (directory / DATA).unlink(missing_ok=True)
     progress(f"running ngspice on {deck_path}")
-    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=directory, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (directory / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice exited with status {result.returncode}, see {directory / 'run.log'}")
-    for line in log.lower().splitlines():
-        if any(word in line for word in FAILURES):
-            raise MeasureError(f"ngspice reported: {line.strip()}")
+    ngspice(directory, deck_path.name, "run.log")
     return read(directory / DATA, columns)
 
 
 def main():
-    try:
-        run = Run(os.environ, temperature=False)
-    except MeasureError as error:
-        progress(f"error: {error}")
+    run = open_run(os.environ, False, progress)
+    if run is None:
         return 1
     directory, header, netlist, vdd = run.directory, run.header, run.netlist, run.vdd
     progress(f"loop bench at {run.corner}, {vdd} V, {run.temp_label} C in {directory}")

@@ -4,7 +4,6 @@
 # estimate: .noise of each op-amp in its on-phase network plus the switched capacitors' sampled kT/C.
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,14 +14,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import loop as loop_bench  # noqa: E402
 from measure import loop, noise  # noqa: E402
-from measure.wave import MeasureError, Run, finite  # noqa: E402
+from measure.wave import MeasureError, finite, ngspice, open_run  # noqa: E402
 
 AMPLIFIERS = ("so1", "so2", "so3")
 SWEEP = "dec 20 10 1g"
 CORE = "so_opamp_noisecore"
 RPPD = "w=1u l=20u"
 THERMAL_RANGE = (0.8, 1.5)
-FAILURES = loop_bench.FAILURES
 
 
 def progress(message):
@@ -99,14 +97,7 @@ def simulate(directory, header, netlist, sizes):
     for name in outputs:
         (directory / name).unlink(missing_ok=True)
     progress(f"running ngspice on {deck_path}")
-    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=directory, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (directory / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice exited with status {result.returncode}, see {directory / 'run.log'}")
-    for line in log.lower().splitlines():
-        if any(word in line for word in FAILURES):
-            raise MeasureError(f"ngspice reported: {line.strip()}")
+    ngspice(directory, deck_path.name, "run.log")
 
     columns = ["onoise_spectrum", "inoise_spectrum"]
     spectra = {amplifier: loop_bench.read(directory / f"noise_{amplifier}.txt", columns, least_rows=1)
@@ -117,10 +108,8 @@ def simulate(directory, header, netlist, sizes):
 
 
 def main():
-    try:
-        run = Run(os.environ, temperature=True)
-    except MeasureError as error:
-        progress(f"error: {error}")
+    run = open_run(os.environ, True, progress)
+    if run is None:
         return 1
     directory, header, netlist, vdd, temp, corner = (run.directory, run.header, run.netlist, run.vdd,
                                                       run.temp, run.corner)

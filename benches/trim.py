@@ -2,7 +2,6 @@
 
 import math
 import os
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -12,9 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import trimbench  # noqa: E402
-from measure.wave import MeasureError, Run, read  # noqa: E402
+from measure.wave import MeasureError, ngspice, open_run, read  # noqa: E402
 
-FAILURES = ("error", "aborted", "singular matrix", "timestep too small", "no convergence", "iteration limit")
 
 # The untrimmed offset is measured at one point only.
 UNTRIMMED_AT = {"corner": "tt", "vdd": 1.1, "temp": 27.0}
@@ -145,16 +143,10 @@ def simulate(directory, name, body):
     deck.write_text(body)
     progress(f"running ngspice on {deck}")
     started = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (directory / f"{name}.log").write_text(log)
-    progress(f"{name}: {time.monotonic() - started:.1f} s")
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice exited with status {result.returncode}, see {directory / f'{name}.log'}")
-    for line in log.lower().splitlines():
-        if any(word in line for word in FAILURES):
-            raise MeasureError(f"ngspice reported: {line.strip()}")
-    return log
+    try:
+        return ngspice(directory, deck.name, f"{name}.log")
+    finally:
+        progress(f"{name}: {time.monotonic() - started:.1f} s")
 
 
 def at_untrimmed_point(corner, vdd, temp):
@@ -198,10 +190,8 @@ def measure(directory, header, netlist, vdd, untrimmed_run):
 
 
 def main():
-    try:
-        run = Run(os.environ, temperature=True)
-    except MeasureError as error:
-        progress(f"error: {error}")
+    run = open_run(os.environ, True, progress)
+    if run is None:
         return 1
     directory, header, netlist, vdd, temp = run.directory, run.header, run.netlist, run.vdd, run.temp
     corner, seed = run.corner, run.seed

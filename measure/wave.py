@@ -1,7 +1,8 @@
-"""ngspice waveform files"""
+"""ngspice runs and waveform files"""
 
 import math
 import os
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +10,30 @@ import numpy as np
 
 class MeasureError(ValueError):
     """A waveform or a figure that cannot be measured."""
+
+
+# Words of an ngspice log line that mean the run cannot be read, matched in lower case.
+FAILURES = ("error", "aborted", "singular matrix", "timestep too small", "no convergence", "iteration limit")
+
+
+def ngspice(directory, deck, log):
+    """Run ngspice in batch on the deck `deck` in `directory`, keep its output in `log` there and return it.
+
+    A non-zero exit, or a line that names one of FAILURES, raises MeasureError, so that the figures of a run that
+    stopped or failed are never read."""
+    directory = Path(directory)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=directory, capture_output=True, text=True)
+    except OSError as error:
+        raise MeasureError(f"ngspice could not run: {error}") from None
+    text = result.stdout + result.stderr
+    (directory / log).write_text(text)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice exited with status {result.returncode}, see {directory / log}")
+    for line in text.lower().splitlines():
+        if any(word in line for word in FAILURES):
+            raise MeasureError(f"ngspice reported: {line.strip()}")
+    return text
 
 
 def read(path, names):
@@ -99,3 +124,12 @@ class Run:
         self.corner = environ.get("SIGNOFF_CORNER", "?")
         self.seed = environ.get("SIGNOFF_SEED", "?")
         self.temp_label = environ.get("SIGNOFF_TEMP", "?")
+
+
+def open_run(environ, temperature, progress):
+    """The Run of a command bench, or None after `progress` has told why its environment cannot start one."""
+    try:
+        return Run(environ, temperature=temperature)
+    except MeasureError as error:
+        progress(f"error: {error}")
+        return None

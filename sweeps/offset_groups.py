@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import trimbench  # noqa: E402
-from measure.wave import MeasureError, Run  # noqa: E402
+from measure.wave import MeasureError, open_run  # noqa: E402
 
 # so_opamp groups by instance-name prefix; the longest matching prefix wins
 GROUPS = {
@@ -184,10 +184,8 @@ def offsets(log):
 
 
 def main():
-    try:
-        run = Run(os.environ, temperature=False)
-    except MeasureError as error:
-        progress(f"error: {error}")
+    run = open_run(os.environ, False, progress)
+    if run is None:
         return 1
     directory, header, netlist, vdd = run.directory, run.header, run.netlist, run.vdd
     progress(f"offset groups at {run.corner}, seed {run.seed}"

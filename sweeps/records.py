@@ -154,11 +154,16 @@ def origin(command):
 
 # Offset by device group
 
-def load_offset_groups():
-    spec = importlib.util.spec_from_file_location("offset_groups", ROOT / "sweeps" / "offset_groups.py")
+def load_script(name, relative):
+    """Import a project script that is not a package module, such as a bench."""
+    spec = importlib.util.spec_from_file_location(name, ROOT / relative)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def load_offset_groups():
+    return load_script("offset_groups", "sweeps/offset_groups.py")
 
 
 def offset_groups(rundir, corner, command):
@@ -246,10 +251,7 @@ def cm_mismatch(rundir, corners, command):
 # Loop under mismatch
 
 def load_loop_bench():
-    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("loop_bench", "benches/loop.py")
 
 
 def signed_dc_gains(folder, bench):
@@ -363,9 +365,7 @@ def loop_mismatch(pilot_dir, pilot_corners, rundir, corner, labels, seconds, com
 # Held offset
 
 def caps_ratios():
-    spec = importlib.util.spec_from_file_location("caps", ROOT / "tools" / "caps.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    module = load_script("caps", "tools/caps.py")
     units = {}
     for name, (_, rows) in module.CELLS.items():
         if module.render(name) != (ROOT / "spice" / f"{name}.sp").read_text():

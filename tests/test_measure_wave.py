@@ -108,3 +108,55 @@ def test_run_with_a_garbled_temperature_raises(tmp_path):
     assert wave.Run(environ).temp is None
     with pytest.raises(MeasureError, match="SIGNOFF_TEMP"):
         wave.Run(environ, temperature=True)
+
+
+def test_open_run_returns_the_run(tmp_path):
+    said = []
+    run = wave.open_run(signoff_environment(tmp_path), True, said.append)
+    assert run.vdd == 0.95 and run.temp == 70.0 and said == []
+
+
+def test_open_run_without_a_variable_tells_why(tmp_path):
+    environ = signoff_environment(tmp_path)
+    del environ["SIGNOFF_NETLIST"]
+    said = []
+    assert wave.open_run(environ, False, said.append) is None
+    assert len(said) == 1 and "SIGNOFF_NETLIST" in said[0]
+
+
+# A divider of 1 kOhm over 3 kOhm from 2 V: its middle sits at 1.5 V.
+DIVIDER = """divider with a known answer
+V1 top 0 2
+R1 top mid 1k
+R2 mid 0 3k
+.control
+op
+print v(mid)
+.endc
+.end
+"""
+
+
+def test_ngspice_returns_the_log_of_a_good_run(tmp_path):
+    (tmp_path / "good.sp").write_text(DIVIDER)
+    text = wave.ngspice(tmp_path, "good.sp", "good.log")
+    value = [line for line in text.splitlines() if line.strip().startswith("v(mid)")]
+    assert len(value) == 1 and abs(float(value[0].split("=")[1]) - 1.5) < 1e-9
+    assert (tmp_path / "good.log").read_text() == text
+
+
+def test_ngspice_fails_on_a_reported_error(tmp_path):
+    (tmp_path / "bad.sp").write_text(DIVIDER.replace("R2 mid 0 3k", "R2 mid 0 3k\nQ1 a b c nosuchmodel"))
+    with pytest.raises(MeasureError, match="ngspice"):
+        wave.ngspice(tmp_path, "bad.sp", "bad.log")
+    assert (tmp_path / "bad.log").exists()
+
+
+def test_ngspice_fails_on_a_missing_deck(tmp_path):
+    with pytest.raises(MeasureError, match="ngspice"):
+        wave.ngspice(tmp_path, "absent.sp", "absent.log")
+
+
+def test_ngspice_fails_on_a_missing_folder(tmp_path):
+    with pytest.raises(MeasureError, match="ngspice could not run"):
+        wave.ngspice(tmp_path / "absent", "good.sp", "good.log")
