@@ -9,13 +9,15 @@ Rref vref iref 50meg
 Xbias iref vbt vbt1 vbp vbn vcmi itrim vdd 0 bias
 
 * code from a swept control voltage, pins from static drivers through 10 kOhm
+* Half a code is added before each floor: the sweep can land a hair under an integer, which read code 32
+* as 31 at ff, 0.95 V, 70 C.
 Vcode code 0 0
-Bt0 t0s 0 v={vdd}*(floor(v(code)/1)-2*floor(v(code)/2))
-Bt1 t1s 0 v={vdd}*(floor(v(code)/2)-2*floor(v(code)/4))
-Bt2 t2s 0 v={vdd}*(floor(v(code)/4)-2*floor(v(code)/8))
-Bt3 t3s 0 v={vdd}*(floor(v(code)/8)-2*floor(v(code)/16))
-Bt4 t4s 0 v={vdd}*(floor(v(code)/16)-2*floor(v(code)/32))
-Bt5 t5s 0 v={vdd}*(floor(v(code)/32)-2*floor(v(code)/64))
+Bt0 t0s 0 v={vdd}*(floor((v(code)+0.5)/1)-2*floor((v(code)+0.5)/2))
+Bt1 t1s 0 v={vdd}*(floor((v(code)+0.5)/2)-2*floor((v(code)+0.5)/4))
+Bt2 t2s 0 v={vdd}*(floor((v(code)+0.5)/4)-2*floor((v(code)+0.5)/8))
+Bt3 t3s 0 v={vdd}*(floor((v(code)+0.5)/8)-2*floor((v(code)+0.5)/16))
+Bt4 t4s 0 v={vdd}*(floor((v(code)+0.5)/16)-2*floor((v(code)+0.5)/32))
+Bt5 t5s 0 v={vdd}*(floor((v(code)+0.5)/32)-2*floor((v(code)+0.5)/64))
 Rt0 t0s t0 10k
 Rt1 t1s t1 10k
 Rt2 t2s t2 10k
