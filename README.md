@@ -17,45 +17,42 @@ current trim on the first op-amp's input pair takes out the output offset; its b
 
 ## Results
 
-All figures come from the CI run of commit 80f20b2 (`.ci/run` in a fresh clone with an empty HOME, schematic),
+All figures come from the CI run of commit bbc6db3 (`.ci/run` in a fresh clone with an empty HOME, schematic),
 over tt, ss and ff at 0.95 V and 1.3 V and 0 C and 70 C (12 points), unless the row names fewer. That run ended
-SIGNOFF OPEN (exit 0) in 26.6 minutes (1593 s). 11 of the 25 `response` and `settle` runs and 7 of the 20 `trim`
-transients stopped with a time step too small, 1 to 41 ns after a clock edge, so the rows that these benches judge
-were not measured at every point and stay in `signoff/pending`. The ranges below are those of the runs that
-completed. The CI runs of commits 2d82ce0 and b9e7bd5, with the same circuit, benches and settings, gave the same
-figures and stopped the same runs at the same times. So did the clean-clone CI run of commit 6506e1f, which
-changes only the documents and the reasons in `signoff/pending`; it ended SIGNOFF OPEN in 24.0 minutes (1441 s).
+SIGNOFF OPEN (exit 0) in 35.4 minutes (2125 s). Every transient ran to its end: the stops of earlier runs came
+from the clock generator's `ph2d` latch, which is gone (failure note "Whole-filter transients stop with a time
+step too small"). The rows left open need the real-number model and the trim search.
 
 | Row | Specification's limit | Result on the schematic | Status |
 |---|---|---|---|
-| `main_typical` | 5 kHz error 10% or less, tt | not measured (the run stopped at 37 us) | open, listed |
-| `main_corners` | 10% or less, every point | 0.95% to 1.04% in the 6 of 12 runs that completed | open, listed |
-| `f3db` | 9.2 kHz to 10.8 kHz | 10.00 kHz to 10.07 kHz in 6 of 12 runs | open, listed |
-| `gain` | -0.3 dB to 0.3 dB | -0.009 dB to +0.046 dB in 6 of 12 runs | open, listed |
-| `settling` | 400 ns or less | 226 ns to 327 ns in 8 of 12 runs | open, listed |
-| `cm_turn_on` | 30 mV or less, 100 ns after turn-on | 13.7 mV to 24.6 mV in 8 of 12 runs | open, listed |
+| `main_typical` | 5 kHz error 10% or less, tt | 1.00% | met |
+| `main_corners` | 10% or less, every point | 0.95% to 1.35% | met |
+| `f3db` | 9.2 kHz to 10.8 kHz | 9.98 kHz to 10.09 kHz | met |
+| `gain` | -0.3 dB to 0.3 dB | -0.043 dB to +0.045 dB | met |
+| `settling` | 400 ns or less | 226 ns to 327 ns | met |
+| `cm_turn_on` | 30 mV or less, 100 ns after turn-on | 13.8 mV to 24.5 mV | met |
 | `pm_diff` | 55 deg or more | 59.0 deg to 71.6 deg | met |
 | `pm_cm` | 55 deg or more | 116.5 deg to 134.7 deg | met |
-| `startup` | 30 mV or less from the tenth cycle | 12.2 mV to 23.6 mV | met |
-| `supply_current` | 100 uA or less, tt, 1.0 V | 79.8 uA (the plan's budget is 80 uA) | met |
+| `startup` | 30 mV or less from the tenth cycle | 12.3 mV to 23.8 mV | met |
+| `supply_current` | 100 uA or less, tt, 1.0 V | 79.7 uA (the plan's budget is 80 uA) | met |
 | `trim_step` | 0.8 mV or less, 3 samples a point | 0.57 mV to 0.74 mV | met |
-| `offset_untrimmed` | reported | 5.2 mV sigma over the 13 of 20 samples that completed, tt | not measured over 20 |
-| `trim_range` | reported, goal 4 sigma | 19.5 mV mean over 13 samples, 3.7 sigma of the untrimmed offset | goal not measured over 20 |
+| `offset_untrimmed` | reported | 4.43 mV sigma over 20 samples, tt | reported |
+| `trim_range` | reported, goal 4 sigma | 19.5 mV mean over 20 samples, 4.40 sigma of the untrimmed offset | goal met |
 | `offset_trimmed`, `offset_held` | 0.5 mV, 1 mV | not measured: the trim search runs on the model, not built yet | listed |
 | `thd`, `model_agreement` | -60 dB, 3% | not measured: the model is not built yet | listed |
 | `noise` (stretch) | 60 uVrms | 337 uVrms (an estimate from .noise and kT/C) | stretch, missed |
 
 The repaired op-amp keeps its Miller charge across the off phase, so the output common mode is within 25 mV of
-VDD/2 100 ns after turn-on wherever a run completed, against 37 to 82 mV before. The loop gains are 38 to 49 dB
-(`loop` bench), an op-amp gain of about 250, and the capacitor ratios are set for it. The op-amp's input offset is
-about 0.5 mV sigma (`make offset-groups`, `doc/mismatch.md`). The transient stops are not fixed.
-They are traced to single Newton steps that throw small nodes of the clock generator (its series stacks and the
-`ph2d` latch) and of the op-amps far off at a clock edge, after which ngspice's retries start the kit's OSDI
-devices from the failed iterate; the pins that the message names (`iref`, `clk`, `t0`) are only the first nodes in
-ngspice's order. The search and four recorded attempts are in the failure note "Whole-filter transients stop with
-a time step too small" (`doc/failure-notes/transient-stops.md`), and the settings compared are in
-`doc/simulator-settings.md`. Each open item is listed in `signoff/pending`, and
-the design failures met so far are in `doc/failure-notes/`.
+VDD/2 100 ns after turn-on at every point, against 37 to 82 mV before. The loop gains are 37 to 48 dB (`loop`
+bench), an op-amp gain of about 250, and the capacitor ratios are set for it. SO1's input offset is 0.73 mV sigma
+(`make offset-groups`, `doc/mismatch.md`), and the whole filter's untrimmed output offset 4.4 mV sigma.
+
+The sweeps outside CI ran on this circuit (records in `doc/`, each naming its command) and leave four items open,
+each listed in `signoff/pending`: at ss transistors with fast (bcs) passives SO3's phase margin is 51.9 deg
+(`doc/crossings.md`, failure note "Phase margin at slow transistors and fast passives"); the output common mode at
+the phase ends has 11 to 18 mV sigma under mismatch, most of it from the bias cell's replica; the capacitor
+mismatch drift from 1.1 V to 1.3 V is 0.89 mV at three sigma, over the held-offset budget; and one of 200 loop
+samples lost SO1's common-mode loop gain. The design failures met so far are in `doc/failure-notes/`.
 
 The schematic is hand-written SPICE with junction areas and estimated wire loads, simulated in ngspice 45 with the
 kit's models. No figure comes from a drawn layout or from the real-number model, which do not exist yet.
@@ -64,12 +61,12 @@ kit's models. No figure comes from a drawn layout or from the real-number model,
 
 The plot shows the differential input (a 0.2 V, 5 kHz tone from 10.2 us with a 0.2 V step at 30.2 us) and out3
 sampled at the end of each ph2, the only phase in which it is valid, from a `response` run at tt, 1.1 V, 27 C on the
-schematic of the first circuit (commit 416e815, `signoff sim signoff/rajah.toml response --corner tt`, drawn by
-`tools/plot_response.py`). It has not been redrawn for the repaired op-amp.
+schematic (the `tt` run of the CI run of commit bbc6db3, drawn by `tools/plot_response.py`).
 
 ## Getting started
 
-You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with NumPy and pytest,
+You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with NumPy and pytest
+(and matplotlib for `tools/plot_response.py` only),
 and the sign-off tool `signoff`. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off; SIGNOFF OPEN
 means that everything that failed is on the pending list.
 
@@ -143,17 +140,17 @@ Outputs are judged only in their own op-amp's on phase. The measurement code is 
 ## Simulator cost
 
 The sign-off runs `reltol=5e-4 abstol=1e-11 vntol=1e-5 method=gear` (`doc/simulator-settings.md`). In the CI run
-of commit 80f20b2, with eight runs at once on the eight cores, the runs took:
+of commit bbc6db3, with eight runs at once on the eight cores, the runs took:
 
 | Bench | Runs | Wall time a run | A simulated cycle |
 |---|---|---|---|
-| `response` | 13 | 80 s to 588 s | 2.6 s (mean over the runs, stopped ones included) |
-| `settle` | 12 | 60 s to 328 s | 3.1 s |
-| `startup` | 12 | 130 s to 172 s | 3.6 s |
-| `supply` | 1 | 179 s | 3.6 s |
-| `trim` | 56 | 1 s to 162 s | DC points and 20 transients |
+| `response` | 13 | 430 s to 609 s | 3.9 s |
+| `settle` | 12 | 257 s to 344 s | 4.0 s |
+| `startup` | 12 | 138 s to 183 s | 3.8 s |
+| `supply` | 1 | 169 s | 3.4 s |
+| `trim` | 56 | 1 s to 184 s | DC points and 20 transients |
 | `loop`, `noise` | 13 | 4 s to 8 s | AC |
 
 The times are read from each run folder's first and last file, so they include the post-processing. The whole CI
-run took 26.6 minutes (`.ci/run` prints its wall time), with 18 transients stopped early. A run in which every
-transient completes will take longer.
+run took 35.4 minutes (`.ci/run` prints its wall time), inside the 45 minutes allowed but over the 30 aimed at,
+now that every transient runs to its end.

@@ -367,6 +367,10 @@ The 18 decks that stopped in the CI run of commit b9e7bd5 were then rerun to the
 as they are. The stops are traced to Newton steps that throw small nodes of the clock generator and the op-amps
 far off, from which ngspice's retries of the OSDI devices do not recover.
 
+The stops were then taken out in the circuit, not in the options: the clock generator's `ph2d` latch, whose flips
+fell at the stop times, was replaced by `fb1` inverted, and the same 18 decks all ran to their end at the sign-off
+options (the same failure note, attempt 5). The options stay as they are.
+
 The `trim` bench solves its DC operating points with `reltol=1e-4` from its own `.option` line, because its
 offsets are of the size of the error that reltol=1e-3 allows on a node. Its transient of the whole filter runs at
 the sign-off setting, where setting A would give an untrimmed offset up to 0.36 mV different (`response` at tt above).
