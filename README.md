@@ -51,8 +51,10 @@ The sweeps outside CI ran on this circuit (records in `doc/`, each naming its co
 each listed in `signoff/pending`: at ss transistors with fast (bcs) passives SO3's phase margin is 51.9 deg
 (`doc/crossings.md`, failure note "Phase margin at slow transistors and fast passives"); the output common mode at
 the phase ends has 11 to 18 mV sigma under mismatch, most of it from the bias cell's replica; the capacitor
-mismatch drift from 1.1 V to 1.3 V is 0.89 mV at three sigma, over the held-offset budget; and one of 200 loop
-samples lost SO1's common-mode loop gain. The design failures met so far are in `doc/failure-notes/`.
+mismatch drift from 1.1 V to 1.3 V is 0.89 mV at three sigma, over the held-offset budget; and the `loop` bench, whose four
+injection copies draw their mismatch independently, stopped on one of 200 mismatch samples (failure note "The
+loop bench combines four differently mismatched copies under mismatch"), so its mismatch record waits for a bench
+that injects into one copy. The design failures met so far are in `doc/failure-notes/`.
 
 The schematic is hand-written SPICE with junction areas and estimated wire loads, simulated in ngspice 45 with the
 kit's models. No figure comes from a drawn layout or from the real-number model, which do not exist yet.
