@@ -1,6 +1,5 @@
 """SO1 offset by device group"""
 
-import importlib.util
 import os
 import re
 import sys
@@ -163,14 +162,6 @@ def quiet_fixture(deck):
     return "\n".join(out) + "\n"
 
 
-def load_trim_bench():
-    """Import benches/trim.py, which is a script and not a package module."""
-    spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def offsets(log):
     """Return (input offset in uV, output offset in mV, SO1 gain) at the middle code from a trim DC log.
 
@@ -195,7 +186,7 @@ def main():
         text = netlist.read_text()
         groups = classify(devices(text))
         groups[ALL] = set().union(*groups.values())
-        bench = load_trim_bench()
+        from benches import trim as bench
 
         # solve SO1 once per group, every other device without mismatch
         results = {}

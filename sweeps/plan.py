@@ -71,7 +71,7 @@ CROSSING_FIGURES = (
     ("bias", "bias_op", "vcmi_v", 0.1, 0.4, BIAS + ", pair headroom below VDD - 0.55 V"),
     ("bias", "bias_op", "vbn_v", 0.25, 0.45, BIAS + ", about 0.35 V"),
     # Branch currents within 20% of their figures at tt, 1.1 V, 27 C in the bias_op bench (schematic, commit
-    # 6a9bf2f), which sit about 16% over the fingers' nominal share of the 1 uA reference.
+    # 07928cf), which sit about 16% over the fingers' nominal share of the 1 uA reference.
     ("bias", "bias_op", "i_vbt_ua", 0.47, 0.70, BIAS + ", 0.58 uA at tt"),
     ("bias", "bias_op", "i_vbt1_ua", 0.35, 0.53, BIAS + ", 0.44 uA at tt"),
     ("bias", "bias_op", "i_vbp_ua", 1.64, 2.45, BIAS + ", 2.04 uA at tt"),

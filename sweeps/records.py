@@ -1,6 +1,5 @@
 """Sweep records"""
 
-import importlib.util
 import math
 import re
 import sys
@@ -154,20 +153,8 @@ def origin(command):
 
 # Offset by device group
 
-def load_script(name, relative):
-    """Import a project script that is not a package module, such as a bench."""
-    spec = importlib.util.spec_from_file_location(name, ROOT / relative)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def load_offset_groups():
-    return load_script("offset_groups", "sweeps/offset_groups.py")
-
-
 def offset_groups(rundir, corner, command):
-    groups = load_offset_groups()
+    from sweeps import offset_groups as groups
     folders = sample_folders(rundir, "offset_groups", corner)
     keys = list(groups.GROUPS) + list(groups.CELL_GROUPS) + [groups.ALL]
     names = [f"offset_in_{key}_uv" for key in keys] + [f"offset_out_{key}_mv" for key in keys]
@@ -250,10 +237,6 @@ def cm_mismatch(rundir, corners, command):
 
 # Loop under mismatch
 
-def load_loop_bench():
-    return load_script("loop_bench", "benches/loop.py")
-
-
 def signed_dc_gains(folder, bench):
     """Return {op-amp: differential T at the lowest frequency, in dB with the sign of Re T} from loop.txt."""
     columns = [f"{run}_{amplifier}_{name}_{part}" for run in bench.RUNS for amplifier in bench.AMPLIFIERS
@@ -269,7 +252,7 @@ def signed_dc_gains(folder, bench):
 
 def loop_samples(rundir, corner):
     """Return {seed: {'gain': {op-amp: signed dB}, 'figures': {...} or None}} of a loop mismatch run."""
-    bench = load_loop_bench()
+    from benches import loop as bench
     samples = {}
     for seed, folder in sample_folders(rundir, "loop", corner).items():
         gains = signed_dc_gains(folder, bench)
@@ -365,7 +348,7 @@ def loop_mismatch(pilot_dir, pilot_corners, rundir, corner, labels, seconds, com
 # Held offset
 
 def caps_ratios():
-    module = load_script("caps", "tools/caps.py")
+    from tools import caps as module
     units = {}
     for name, (_, rows) in module.CELLS.items():
         if module.render(name) != (ROOT / "spice" / f"{name}.sp").read_text():
