@@ -21,7 +21,9 @@ All figures come from the CI run of commit bbc6db3 (`.ci/run` in a fresh clone w
 over tt, ss and ff at 0.95 V and 1.3 V and 0 C and 70 C (12 points), unless the row names fewer. That run ended
 SIGNOFF OPEN (exit 0) in 35.4 minutes (2125 s). Every transient ran to its end: the stops of earlier runs came
 from the clock generator's `ph2d` latch, which is gone (failure note "Whole-filter transients stop with a time
-step too small"). The rows left open need the real-number model and the trim search.
+step too small"). The rows left open need the real-number model and the trim search. The clean-clone CI run
+of commit 2ddc4c9, which changes only how the sweep records import their scripts, gave every figure the same and
+ended SIGNOFF OPEN (exit 0) in 32.0 minutes (1921 s).
 
 | Row | Specification's limit | Result on the schematic | Status |
 |---|---|---|---|
