@@ -13,6 +13,14 @@ Xso1 vg1p vg1n out1p out1n ph1 ph1b ph2e trp trn vbt1 vbp vbn vdd vss so_opamp
 Xso2 vg2p vg2n out2p out2n ph2 ph2b ph1e trp2 trn2 vbt vbp vbn vdd vss so_opamp
 Xso3 vg3p vg3n outp outn ph2 ph2b ph1e trp3 trn3 vbt vbp vbn vdd vss so_opamp
 
+* idle trim inputs of SO2 and SO3
+* Each takes the drains of six off pMOS, the load that the DAC's steering devices put on SO1's inputs, so
+* that the node keeps a DC path between phases and its switches move the same charge as SO1's.
+XDtrp2 trp2 vdd vdd vdd sg13_lv_pmos w=6u l=1u ng=6 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XDtrn2 trn2 vdd vdd vdd sg13_lv_pmos w=6u l=1u ng=6 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XDtrp3 trp3 vdd vdd vdd sg13_lv_pmos w=6u l=1u ng=6 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XDtrn3 trn3 vdd vdd vdd sg13_lv_pmos w=6u l=1u ng=6 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+
 * capacitor arrays
 Xcaps1 out1p out1n outp outn vg1p vg1n cin_inp cin_inn cin_p cin_n cf_p cf_n cq_p cq_n caps_so1
 Xcaps2 out1p out1n out2p out2n ph2d c3_p c3_n c4_p c4_n caps_so2
