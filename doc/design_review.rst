@@ -28,14 +28,15 @@ Serious findings
        behind ``vbn`` assumes and its output common mode settles off VDD/2.
      - serious
      - SO1's tail runs on ``vbt1``, smaller by the DAC's total, so every first stage carries the same current.
-     - ``settle`` prints ``cm_error_so1_mv`` at every corner point. Codes 0 and 63 are not run yet (listed).
+     - ``settle`` prints ``cm_error_so1_mv`` at every corner point, and ``make settle-trim-codes`` runs it at
+       codes 0 and 63 (``doc/mismatch.md``).
    * - The CMFB hold on ``onb`` released on the same edge as ``on`` and leaked 16 to 38% of the level shift into
        ``vbn``.
      - serious
      - ``hold`` runs on the early clock of the off phase (ph2e for SO1, ph1e for SO2 and SO3), and ``vbn`` is
        decoupled.
-     - ``settle`` ``cm_error_mv`` at every corner point, including ss, 0 C, 0.95 V. The row still misses, for
-       another cause (the Miller capacitors' recharge at turn-on), and is listed.
+     - ``settle`` ``cm_error_mv`` at every corner point, including ss, 0 C, 0.95 V. It missed at first for
+       another cause, the Miller capacitors' recharge at turn-on (R2 below).
    * - A Miller series nMOS had no overdrive at ss, 0 C, 0.95 V, so the compensation opened there.
      - serious
      - The Miller capacitor stays connected through an ``rppd`` nulling resistor with no switch.
@@ -58,12 +59,14 @@ Serious findings
    * - The offset budget counted only SO1; the output offset is -3 Vos1 - 2 Vos2 + Vos3.
      - serious
      - 0.8 mV per op-amp, a 0.5 mV step and a range of 4.4 sigma at tt.
-     - The goal ``trim_range_in_sigma`` from the ``trim`` bench's 20 samples. It misses: the op-amp's own offset
-       came out near 4 mV, not 0.8 mV, so the range covers 0.92 sigma (listed).
+     - The goal ``trim_range_in_sigma`` from the ``trim`` bench's 20 samples. The first circuit missed it (0.92
+       sigma, R1 below); the repaired op-amp meets it.
    * - A cross-coupled load at 0.9 of the diode strength latches under 1.8 sigma of mismatch.
      - serious
-     - The cross pair is 0.75 of the diode width.
-     - ``loop`` per corner and the 20-sample ``trim`` run. The 200-sample ``loop`` run is not made yet (listed).
+     - The plan set the cross pair at 0.75 of the diode. The repaired op-amp keeps 0.9 (2.7u/8u against
+       3u/8u) and gives the loads 24 and 22 um2 a side instead. No sample of the 200-sample loop run latched.
+     - ``loop`` per corner, the 20-sample ``trim`` run, and ``make loop-mismatch`` over 200 samples
+       (``doc/mismatch.md``).
    * - SO2 with 2-unit capacitors set a bandwidth that cost 83 to 113 uA.
      - serious
      - C3 = C4 = 6 units and an 80 uA supply budget.
