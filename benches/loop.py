@@ -14,7 +14,6 @@ from measure.wave import MeasureError, ngspice, open_run  # noqa: E402
 
 AMPLIFIERS = ("so1", "so2", "so3")
 RUNS = ("dv", "di", "cv", "ci")
-DATA = "loop.txt"
 SWEEP = "dec 40 1k 1g"
 
 # The lowest frequency stands for DC. Off-switch leakage at the virtual grounds adds some phase lead
@@ -196,34 +195,44 @@ def setup_so3():
     return "\n".join(lines)
 
 
-def instances(run, amplifier):
-    """Return one copy of an op-amp's setup with its break sources and this run's injection."""
-    node = f"{run}{amplifier}"
-    xp, xn, yp, yn, cx, cy = (f"{node}{side}" for side in ("xp", "xn", "yp", "yn", "cx", "cy"))
-    differential = " ac 1" if run == "dv" else ""
-    lines = [
-        f"X{node} {xp} {xn} {yp} {yn} {cx} {cy} vdd 0 loop_{amplifier}",
-        f"V{node}p {xp} {yp} dc 0{differential}",
-        f"V{node}n {xn} {yn} dc 0{' ac 1 180' if differential else ''}",
-        f"V{node}c {cx} {cy} dc 0{' ac 1' if run == 'cv' else ''}",
+def instances(amplifier):
+    """Return one copy of an op-amp's setup with its break sources and every injection source, all at ac 0."""
+    xp, xn, yp, yn, cx, cy = (f"{amplifier}{side}" for side in ("xp", "xn", "yp", "yn", "cx", "cy"))
+    return [
+        f"X{amplifier} {xp} {xn} {yp} {yn} {cx} {cy} vdd 0 loop_{amplifier}",
+        f"V{amplifier}p {xp} {yp} dc 0 ac 0",
+        f"V{amplifier}n {xn} {yn} dc 0 ac 0 180",
+        f"V{amplifier}c {cx} {cy} dc 0 ac 0",
+        f"I{amplifier}p 0 {xp} dc 0 ac 0",
+        f"I{amplifier}n 0 {xn} dc 0 ac 0 180",
+        f"I{amplifier}c 0 {cx} dc 0 ac 0",
     ]
-    if run == "di":
-        lines += [f"I{node}p 0 {xp} dc 0 ac 1", f"I{node}n 0 {xn} dc 0 ac 1 180"]
-    if run == "ci":
-        lines.append(f"I{node}c 0 {cx} dc 0 ac 1")
-    return lines
+
+
+def sources(run, amplifier):
+    """Return the sources that a run drives at ac 1 in one op-amp's copy; the n side keeps its 180 deg."""
+    names = {"dv": ("vp", "vn"), "di": ("ip", "in"), "cv": ("vc",), "ci": ("ic",)}[run]
+    return [f"{name[0]}{amplifier}{name[1:]}" for name in names]
 
 
 def probes(run, amplifier):
     """Return {column: expression} of the complex quantities a run needs."""
-    node = f"{run}{amplifier}"
     if run == "dv":
-        return {"vx": f"v({node}xp)-v({node}xn)", "vy": f"v({node}yp)-v({node}yn)"}
+        return {"vx": f"v({amplifier}xp)-v({amplifier}xn)", "vy": f"v({amplifier}yp)-v({amplifier}yn)"}
     if run == "di":
-        return {"ip": f"i(v{node}p)", "in": f"i(v{node}n)"}
+        return {"ip": f"i(v{amplifier}p)", "in": f"i(v{amplifier}n)"}
     if run == "cv":
-        return {"vx": f"v({node}cx)", "vy": f"v({node}cy)"}
-    return {"i": f"i(v{node}c)"}
+        return {"vx": f"v({amplifier}cx)", "vy": f"v({amplifier}cy)"}
+    return {"i": f"i(v{amplifier}c)"}
+
+
+def data_file(run):
+    return f"loop_{run}.txt"
+
+
+def run_columns(run):
+    return [f"{run}_{amplifier}_{name}_{part}" for amplifier in AMPLIFIERS
+            for name in probes(run, amplifier) for part in ("re", "im")]
 
 
 def deck(header, netlist, cell):
@@ -232,24 +241,26 @@ def deck(header, netlist, cell):
     for amplifier, build in zip(AMPLIFIERS, (setup_so1, setup_so2, setup_so3)):
         lines += [build(), ""]
     lines += ["Vdd vdd 0 {vdd}", ""]
-    for run in RUNS:
-        for amplifier in AMPLIFIERS:
-            lines += instances(run, amplifier)
-        lines.append("")
+    for amplifier in AMPLIFIERS:
+        lines += instances(amplifier)
+    lines.append("")
 
-    # write the real and imaginary parts of every probe
-    control = [".control", f"ac {SWEEP}"]
-    columns = []
+    # run every injection on the same copies, so that one mismatch draw gives all four answers
+    everything = [name for run in RUNS for amplifier in AMPLIFIERS for name in sources(run, amplifier)]
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
     for run in RUNS:
+        driven = {name for amplifier in AMPLIFIERS for name in sources(run, amplifier)}
+        control += [f"alter @{name}[acmag]={1 if name in driven else 0}" for name in everything]
+        control.append(f"ac {SWEEP}")
+
+        # write the real and imaginary parts of every probe
         for amplifier in AMPLIFIERS:
             for name, expression in probes(run, amplifier).items():
-                for part in ("re", "im"):
-                    column = f"{run}_{amplifier}_{name}_{part}"
-                    function = "real" if part == "re" else "imag"
-                    control.append(f"let {column} = {function}({expression})")
-                    columns.append(column)
-    control += ["set wr_singlescale", "set wr_vecnames", f"wrdata {DATA} {' '.join(columns)}", ".endc", ".end"]
-    return "\n".join(lines + control) + "\n", columns
+                for part, function in (("re", "real"), ("im", "imag")):
+                    control.append(f"let {run}_{amplifier}_{name}_{part} = {function}({expression})")
+        control.append(f"wrdata {data_file(run)} {' '.join(run_columns(run))}")
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
 
 
 def read(path, columns, least_rows=2):
@@ -269,6 +280,19 @@ def read(path, columns, least_rows=2):
     if table.ndim != 2 or table.shape[1] != len(header) or not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: ragged or non-finite table")
     return dict(zip(header, table.T))
+
+
+def load(directory):
+    """Read the four runs' tables of one deck into one {column: array}, checking that they share frequencies."""
+    data = {}
+    for run in RUNS:
+        table = read(Path(directory) / data_file(run), run_columns(run))
+        frequency = table.pop("frequency")
+        if "frequency" in data and not np.array_equal(frequency, data["frequency"]):
+            raise MeasureError(f"{data_file(run)}: its frequencies differ from {data_file(RUNS[0])}'s")
+        data.setdefault("frequency", frequency)
+        data.update(table)
+    return data
 
 
 def complex_column(data, run, amplifier, name):
@@ -304,13 +328,34 @@ def simulate(directory, header, netlist):
     cell_path = directory / "so_opamp_cmbreak.sp"
     cell_path.write_text("* so_opamp with its cmfb gates on a port\n" + cell)
 
-    body, columns = deck(header, netlist, cell_path.name)
     deck_path = directory / "loop.sp"
-    deck_path.write_text(body)
-    (directory / DATA).unlink(missing_ok=True)
+    deck_path.write_text(deck(header, netlist, cell_path.name))
+    for run in RUNS:
+        (directory / data_file(run)).unlink(missing_ok=True)
     progress(f"running ngspice on {deck_path}")
     ngspice(directory, deck_path.name, "run.log")
-    return read(directory / DATA, columns)
+    return load(directory)
+
+
+def figures(data):
+    """Return the loop figures of every op-amp, led by the least differential and common-mode margins."""
+    frequency = data["frequency"]
+    each = {}
+    for amplifier in AMPLIFIERS:
+        differential, common_mode = loops(data, amplifier)
+        for mode, gain in (("diff", differential), ("cm", common_mode)):
+            margin, crossing = loop.margin(frequency, gain)
+            low = loop.dc_gain_db(gain)
+            each[f"pm_{mode}_{amplifier}_deg"] = margin
+            each[f"ugf_{mode}_{amplifier}_mhz"] = crossing / 1e6
+            each[f"{GAIN_NAMES[mode]}_{amplifier}_db"] = low
+            progress(f"{amplifier} {mode}: {margin:.1f} deg at {crossing / 1e6:.3f} MHz, "
+                     f"|T| {low:.1f} dB at {frequency[0]:.4g} Hz")
+
+    # put the worst margins first
+    worst = {f"pm_{mode}_deg": min(each[f"pm_{mode}_{amplifier}_deg"] for amplifier in AMPLIFIERS)
+             for mode in ("diff", "cm")}
+    return {**worst, **each}
 
 
 def main():
@@ -321,27 +366,11 @@ def main():
     progress(f"loop bench at {run.corner}, {vdd} V, {run.temp_label} C in {directory}")
 
     try:
-        data = simulate(directory, header, netlist)
-        frequency = data["frequency"]
-        figures = {}
-        for amplifier in AMPLIFIERS:
-            differential, common_mode = loops(data, amplifier)
-            for mode, gain in (("diff", differential), ("cm", common_mode)):
-                margin, crossing = loop.margin(frequency, gain)
-                low = loop.dc_gain_db(gain)
-                figures[f"pm_{mode}_{amplifier}_deg"] = margin
-                figures[f"ugf_{mode}_{amplifier}_mhz"] = crossing / 1e6
-                figures[f"{GAIN_NAMES[mode]}_{amplifier}_db"] = low
-                progress(f"{amplifier} {mode}: {margin:.1f} deg at {crossing / 1e6:.3f} MHz, "
-                         f"|T| {low:.1f} dB at {frequency[0]:.4g} Hz")
+        results = figures(simulate(directory, header, netlist))
     except (MeasureError, OSError) as error:
         progress(f"error: {error}")
         return 1
-
-    # print the worst margins first
-    figure("pm_diff_deg", min(figures[f"pm_diff_{amplifier}_deg"] for amplifier in AMPLIFIERS))
-    figure("pm_cm_deg", min(figures[f"pm_cm_{amplifier}_deg"] for amplifier in AMPLIFIERS))
-    for name, value in figures.items():
+    for name, value in results.items():
         figure(name, value)
     return 0
 

@@ -238,10 +238,8 @@ def cm_mismatch(rundir, corners, command):
 # Loop under mismatch
 
 def signed_dc_gains(folder, bench):
-    """Return {op-amp: differential T at the lowest frequency, in dB with the sign of Re T} from loop.txt."""
-    columns = [f"{run}_{amplifier}_{name}_{part}" for run in bench.RUNS for amplifier in bench.AMPLIFIERS
-               for name in bench.probes(run, amplifier) for part in ("re", "im")]
-    data = bench.read(Path(folder) / bench.DATA, columns)
+    """Return {op-amp: differential T at the lowest frequency, in dB with the sign of Re T} from the run tables."""
+    data = bench.load(folder)
     gains = {}
     for amplifier in bench.AMPLIFIERS:
         differential, _ = bench.loops(data, amplifier)
@@ -324,7 +322,7 @@ def loop_mismatch(pilot_dir, pilot_corners, rundir, corner, labels, seconds, com
         latch_text = (f"None of the {len(samples)} samples latched: every differential DC loop gain kept its sign "
                       f"and stayed within {COLLAPSE_DB:.0f} dB of its op-amp's median.")
     failed_text = (f" The loop bench failed on seeds {', '.join(map(str, failed))}, so their margins are missing and "
-                   f"their gains come from loop.txt." if failed else "")
+                   f"their gains come from the run tables (loop_dv.txt and the others)." if failed else "")
     body = "\n\n".join([
         "The first-stage load is a diode with a cross-coupled pair at 0.75 of its width, so mismatch between the "
         "two can raise the cross gain to the diode's and latch the stage. The loop then shows a differential DC "

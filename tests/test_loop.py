@@ -204,3 +204,157 @@ def test_cm_break_without_cmfb_raises():
         loop.cm_break(NETLIST.replace("so_opamp", "opamp"))
     with pytest.raises(MeasureError, match="no .ends"):
         loop.cm_break(NETLIST.replace(".ends so_opamp", ""))
+
+
+# Loop bench
+
+def bench():
+    from benches import loop as module
+    return module
+
+
+def write_tables(directory, diff, cm, frequency=FREQUENCY):
+    """Write the four run tables that give every op-amp the loop gains diff[amplifier] and cm[amplifier].
+
+    Each run is set up with a unit x-side injection: vy = -Tv, and a through current of Ti/(1 + Ti)."""
+    module = bench()
+    zx, zy = impedances(frequency)
+    values = {}
+    for amplifier in module.AMPLIFIERS:
+        for mode, gain in (("d", diff[amplifier]), ("c", cm[amplifier])):
+            tv, ti = injection_runs(gain * (zx + zy) / zx, zx, zy)
+            values[mode, amplifier] = (-tv, ti / (1 + ti))
+    for run in module.RUNS:
+        columns = []
+        for amplifier in module.AMPLIFIERS:
+            vy, through = values[run[0], amplifier]
+            quantities = {"dv": {"vx": 2 + 0 * vy, "vy": 2 * vy}, "di": {"ip": through, "in": -through},
+                          "cv": {"vx": 1 + 0 * vy, "vy": vy}, "ci": {"i": through}}[run]
+            for name in module.probes(run, amplifier):
+                columns += [quantities[name].real, quantities[name].imag]
+        table = np.column_stack([frequency] + columns)
+        header = " ".join(["frequency"] + module.run_columns(run))
+        rows = "\n".join(" ".join(f"{value:.12e}" for value in row) for row in table)
+        (directory / module.data_file(run)).write_text(header + "\n" + rows + "\n")
+
+
+def margins_of(diff_margins, cm_margins):
+    module = bench()
+    diff = {amplifier: two_pole(second_pole(wanted)) for amplifier, wanted in zip(module.AMPLIFIERS, diff_margins)}
+    cm = {amplifier: two_pole(second_pole(wanted)) for amplifier, wanted in zip(module.AMPLIFIERS, cm_margins)}
+    return diff, cm
+
+
+def test_deck_has_one_copy_of_each_setup_and_alters_between_runs():
+    module = bench()
+    text = module.deck("header.spice", "cells.spice", "so_opamp_cmbreak.sp")
+    lines = text.splitlines()
+    for amplifier in module.AMPLIFIERS:
+        copies = [line for line in lines if line.startswith("X") and line.split()[-1] == f"loop_{amplifier}"]
+        print(f"{amplifier}: {copies}")
+        assert len(copies) == 1
+
+    # check each run's ac magnitudes
+    analyses = [k for k, line in enumerate(lines) if line.startswith("ac ")]
+    assert len(analyses) == len(module.RUNS)
+    for run, index in zip(module.RUNS, analyses):
+        magnitudes = {}
+        for line in lines[:index]:
+            if line.startswith("alter @"):
+                name, value = line[len("alter @"):].split("[acmag]=")
+                magnitudes[name] = int(value)
+        driven = sorted(name for name, value in magnitudes.items() if value == 1)
+        print(f"{run}: {driven}")
+        assert len(magnitudes) == 18
+        assert driven == sorted(name for amplifier in module.AMPLIFIERS for name in module.sources(run, amplifier))
+    assert module.sources("di", "so2") == ["iso2p", "iso2n"]
+    assert module.sources("cv", "so3") == ["vso3c"]
+
+    # check that every alter names a source of the deck and the n sides are at 180 deg
+    elements = {line.split()[0].lower(): line for line in lines if line[:1] in ("V", "I")}
+    for amplifier in module.AMPLIFIERS:
+        for run in module.RUNS:
+            for name in module.sources(run, amplifier):
+                assert elements[name].endswith("180") == name.endswith("n")
+    assert sum(line.startswith("wrdata") for line in lines) == len(module.RUNS)
+
+
+def test_bench_finds_known_margins_from_the_tables(tmp_path):
+    module = bench()
+    diff, cm = margins_of((70.0, 62.0, 80.0), (50.0, 75.0, 65.0))
+    write_tables(tmp_path, diff, cm)
+    results = module.figures(module.load(tmp_path))
+    for name in ("pm_diff_deg", "pm_cm_deg", "pm_diff_so2_deg", "pm_cm_so1_deg"):
+        print(f"{name} = {results[name]:.3f}")
+    assert list(results)[:2] == ["pm_diff_deg", "pm_cm_deg"]
+    assert results["pm_diff_so1_deg"] == pytest.approx(70.0, abs=0.5)
+    assert results["pm_diff_so2_deg"] == pytest.approx(62.0, abs=0.5)
+    assert results["pm_cm_so1_deg"] == pytest.approx(50.0, abs=0.5)
+    assert results["pm_diff_deg"] == pytest.approx(62.0, abs=0.5)
+    assert results["pm_cm_deg"] == pytest.approx(50.0, abs=0.5)
+    assert results["gain_dc_so3_db"] == pytest.approx(60.0, abs=0.1)
+
+
+def test_bench_picks_the_worst_in_either_order(tmp_path):
+    module = bench()
+    for order, worst in (((58.0, 72.0, 66.0), 58.0), ((72.0, 66.0, 58.0), 58.0)):
+        directory = tmp_path / str(int(order[0]))
+        directory.mkdir()
+        diff, cm = margins_of(order, order[::-1])
+        write_tables(directory, diff, cm)
+        results = module.figures(module.load(directory))
+        print(f"{order}: diff {results['pm_diff_deg']:.2f}, cm {results['pm_cm_deg']:.2f}")
+        assert results["pm_diff_deg"] == pytest.approx(worst, abs=0.5)
+        assert results["pm_cm_deg"] == pytest.approx(worst, abs=0.5)
+
+
+def test_bench_rejects_swapped_runs(tmp_path):
+    module = bench()
+    diff, cm = margins_of((70.0, 62.0, 80.0), (50.0, 75.0, 65.0))
+    write_tables(tmp_path, diff, cm)
+
+    # swap the voltage and current runs of the common mode
+    cv = (tmp_path / "loop_cv.txt").read_text().replace("cv_", "ci_").split("\n")
+    ci = (tmp_path / "loop_ci.txt").read_text().replace("ci_", "cv_").split("\n")
+    (tmp_path / "loop_cv.txt").write_text("\n".join(ci))
+    (tmp_path / "loop_ci.txt").write_text("\n".join(cv))
+    with pytest.raises(MeasureError):
+        module.load(tmp_path)
+
+
+def test_bench_tables_missing_or_garbled_fail(tmp_path):
+    module = bench()
+    diff, cm = margins_of((70.0, 62.0, 80.0), (50.0, 75.0, 65.0))
+    write_tables(tmp_path, diff, cm)
+    good = {run: (tmp_path / module.data_file(run)).read_text() for run in module.RUNS}
+    assert module.load(tmp_path)
+
+    def broken(run, text):
+        for name, original in good.items():
+            (tmp_path / module.data_file(name)).write_text(original)
+        path = tmp_path / module.data_file(run)
+        if text is None:
+            path.unlink()
+        else:
+            path.write_text(text)
+        with pytest.raises(MeasureError) as error:
+            module.load(tmp_path)
+        print(f"{run}: {error.value}")
+
+    header, *rows = good["di"].splitlines()
+    broken("dv", None)
+    broken("ci", "")
+    broken("di", header + "\n" + rows[0] + "\n")
+    broken("di", "\n".join([header] + rows[:5] + [rows[5].replace("e", "x", 1)] + rows[6:]))
+    broken("di", "\n".join([header] + rows[:5] + [" ".join(rows[5].split()[:-1])] + rows[6:]))
+    broken("di", "\n".join([header.replace("di_so2_ip_re", "di_so2_in_re")] + rows))
+    cv = good["cv"].splitlines()
+    last = cv[-1].split()
+    broken("cv", "\n".join(cv[:-1] + [" ".join(last[:2] + ["nan"] + last[3:])]))
+
+    # shift one table's frequencies
+    shifted = []
+    for row in good["ci"].splitlines()[1:]:
+        values = row.split()
+        shifted.append(" ".join([f"{float(values[0]) * 1.01:.12e}"] + values[1:]))
+    broken("ci", "\n".join([good["ci"].splitlines()[0]] + shifted))
