@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/rajah.toml
 
 .PHONY: all response unit test signoff caps crossings clean sweeps offset-groups cm-mismatch loop-mismatch \
-	held-offset-caps settle-trim-codes
+	held-offset-caps settle-trim-codes margin-budget
 
 all: test
 
@@ -53,7 +53,7 @@ CM_SAMPLES ?= 10
 LOOP_PILOT_SAMPLES ?= 20
 LOOP_SAMPLES ?= 200
 
-sweeps: offset-groups cm-mismatch loop-mismatch held-offset-caps settle-trim-codes crossings
+sweeps: offset-groups cm-mismatch loop-mismatch held-offset-caps settle-trim-codes crossings margin-budget
 
 OFFSET_GROUPS_RUN = signoff sim $(SWEEPS) offset_groups --corner tt --samples $(OFFSET_GROUP_SAMPLES) \
 	--seed $(SEED_OFFSET_GROUPS) -D netlists=$(NETLISTS) -j $(SIM_JOBS) --out $(SWEEP_OUT)/offset-groups
@@ -106,6 +106,22 @@ CROSSINGS_RUN = for point in slow_cold:0.95:0 fast_hot_low:0.95:70 ss_passives_b
 crossings:
 	$(CROSSINGS_RUN)
 	$(PYTHON) -m sweeps.plan crossings $(SWEEP_OUT)/crossings --command '$(strip $(CROSSINGS_RUN))'
+
+MARGIN_OUT := $(SWEEP_OUT)/margin-budget
+MARGIN_CORNERS_RUN = for corner in tt ss ff; do signoff sim $(SWEEPS) loop --corner $$corner -D netlists=$(NETLISTS) \
+	-j $(SIM_JOBS) --out $(MARGIN_OUT)/corners/$$corner $(MISSES_ALLOWED); done
+MARGIN_LOADS_RUN = for point in $$points; do set -- $$(echo $$point | tr : " "); for load in $$loads; do \
+	signoff sim $(SWEEPS) loop --corner $$1 --at vdd=$$2 --at temp=$$3 -D netlists=$(MARGIN_OUT)/netlists/$$load \
+	-j $(SIM_JOBS) --out $(MARGIN_OUT)/loads/$$load/$$1_$$2_$$3 $(MISSES_ALLOWED); done; done
+
+# Each op-amp runs at its own worst corner point with copies of the netlists that carry added capacitors.
+margin-budget:
+	$(MARGIN_CORNERS_RUN)
+	points=$$($(PYTHON) -m sweeps.plan margin-points $(MARGIN_OUT)/corners) || exit 1; \
+	loads=$$($(PYTHON) -m sweeps.plan margin-loads $(MARGIN_OUT)/netlists --netlists $(NETLISTS)) || exit 1; \
+	$(MARGIN_LOADS_RUN)
+	$(PYTHON) -m sweeps.plan margin-budget $(MARGIN_OUT)/loads --corners $(MARGIN_OUT)/corners \
+		--command '$(strip $(MARGIN_CORNERS_RUN)); $(strip $(MARGIN_LOADS_RUN))'
 
 clean:
 	rm -rf build

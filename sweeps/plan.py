@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sweeps import records  # noqa: E402
+from sweeps import budget, records  # noqa: E402
 
 MISMATCH_DOC = ROOT / "doc" / "mismatch.md"
 MISMATCH_TITLE = "Mismatch sweeps"
@@ -19,6 +19,14 @@ MISMATCH_INTRO = (
     "The last runs the settle bench at the ends of the trim code. You run each with its make target "
     "(`make offset-groups`, `make cm-mismatch`, `make loop-mismatch`, `make settle-trim-codes`). A target rewrites "
     "only its own section, and each section names the command and the seeds that made it."
+)
+
+LAYOUT_DOC = ROOT / "doc" / "layout-budget.md"
+LAYOUT_TITLE = "Layout budget"
+LAYOUT_SECTIONS = ("Phase margin against added capacitance",)
+LAYOUT_INTRO = (
+    "This record holds what the schematic leaves to the layout, from sweeps that run outside CI. You rebuild "
+    "each section with its make target (`make margin-budget`), which names the command that made it."
 )
 
 LABELS = {
@@ -113,10 +121,26 @@ def loop_point(arguments):
     print(chosen)
 
 
+def margin_points(arguments):
+    """Print each distinct worst point of the op-amps as corner:vdd:temp."""
+    worst = budget.worst_points(arguments.rundir)
+    for amplifier, (corner, vdd, temp, margin) in worst.items():
+        records.progress(f"{amplifier}: {margin:.2f} deg at {budget.point_label(corner, vdd, temp)}")
+    print(" ".join(dict.fromkeys(budget.point_key(*point[:3]) for point in worst.values())))
+
+
 def write(arguments):
     target = arguments.target
     if target == "loop-point":
         loop_point(arguments)
+        return
+    if target == "margin-points":
+        margin_points(arguments)
+        return
+    if target == "margin-loads":
+        if arguments.netlists is None:
+            raise records.MeasureError("margin-loads needs --netlists")
+        print(" ".join(budget.write_netlists(arguments.netlists, arguments.rundir)))
         return
     if target == "offset-groups":
         body = records.offset_groups(arguments.rundir, OFFSET_GROUPS_CORNER, arguments.command)
@@ -143,6 +167,12 @@ def write(arguments):
         body = records.settle_codes(arguments.rundir, settle_points(), arguments.command)
         records.write_section(arguments.doc or MISMATCH_DOC, MISMATCH_TITLE, "Settling at the trim code ends",
                                body, MISMATCH_INTRO, MISMATCH_SECTIONS)
+    elif target == "margin-budget":
+        if arguments.corners is None:
+            raise records.MeasureError("margin-budget needs --corners")
+        body = budget.record(arguments.corners, arguments.rundir, arguments.command)
+        records.write_section(arguments.doc or LAYOUT_DOC, LAYOUT_TITLE, LAYOUT_SECTIONS[0], body, LAYOUT_INTRO,
+                               LAYOUT_SECTIONS)
     elif target == "crossings":
         path = arguments.doc or ROOT / "doc" / "crossings.md"
         path.write_text(records.crossings(arguments.rundir, crossing_cases(), arguments.command))
@@ -150,7 +180,8 @@ def write(arguments):
 
 
 TARGETS = ("offset-groups", "cm-mismatch", "loop-point", "loop-mismatch", "held-offset-caps", "settle-trim-codes",
-           "crossings")
+           "crossings", "margin-points", "margin-loads", "margin-budget")
+ONLY_PRINT = ("loop-point", "margin-points", "margin-loads")
 
 
 def main(argv=None):
@@ -161,8 +192,10 @@ def main(argv=None):
     parser.add_argument("--doc", type=Path)
     parser.add_argument("--pilot", type=Path)
     parser.add_argument("--seconds", type=float)
+    parser.add_argument("--netlists", type=Path)
+    parser.add_argument("--corners", type=Path)
     arguments = parser.parse_args(argv)
-    if arguments.target != "loop-point" and not arguments.command:
+    if arguments.target not in ONLY_PRINT and not arguments.command:
         parser.error("--command is required")
     try:
         write(arguments)

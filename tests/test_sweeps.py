@@ -8,7 +8,7 @@ import pytest
 
 from measure import offset_drift, trimbench, wave
 from measure.wave import MeasureError
-from sweeps import plan, records
+from sweeps import budget, plan, records
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.1
@@ -336,3 +336,101 @@ def test_settle_codes_with_identical_figures_fail(tmp_path):
         points.append(("slow_cold", name, "ss", code))
     with pytest.raises(MeasureError, match="no effect"):
         records.settle_codes(tmp_path, points, "make")
+
+
+# Margin budget
+
+def loop_log(folder, margins):
+    folder.mkdir(parents=True)
+    lines = [f"pm_diff_{amplifier}_deg = {margin}" for amplifier, margin in zip(records.AMPLIFIERS, margins)]
+    (folder / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def test_loads_go_into_the_opamp_only():
+    text = NETLIST.replace("XWo1 o1p vss cparasitic c=10f\n", "")
+    loaded = budget.add_loads(text, "o1_20f")
+    added = [line for line in loaded.splitlines() if line.startswith("XWbudget")]
+    print("\n".join(added))
+    assert added == ["XWbudgeto1p o1p vss cparasitic c=20f", "XWbudgeto1n o1n vss cparasitic c=20f"]
+    assert loaded.index("XWbudgeto1n") < loaded.index(".ends so_opamp") < loaded.index(".subckt bias")
+    outputs = budget.add_loads(text, "out_50f")
+    assert "XWbudgetoutp outp vss cparasitic c=50f" in outputs and "o1p vss cparasitic" not in outputs
+    assert budget.add_loads(text, "none") == text
+
+
+def test_loads_on_a_wrong_netlist_fail():
+    with pytest.raises(MeasureError):
+        budget.add_loads(NETLIST.replace("o1p", "x1p").replace("o1n", "x1n"), "o1_10f")
+    with pytest.raises(MeasureError):
+        budget.add_loads(BIAS, "out_50f")
+    with pytest.raises(MeasureError):
+        budget.add_loads(NETLIST + OPAMP, "out_50f")
+
+
+def test_worst_points_in_either_order(tmp_path):
+    for order, name in (((61.0, 64.0), "first"), ((64.0, 61.0), "second")):
+        base = tmp_path / name
+        loop_log(base / "ss" / "spec" / "loop" / "ss_temp_0_vdd_1.3", (70.0, order[0], 80.0))
+        loop_log(base / "ff" / "spec" / "loop" / "ff_temp_70_vdd_0.95", (69.0, order[1], 81.0))
+        worst = budget.worst_points(base)
+        print(name, worst)
+        assert worst["so1"] == ("ff", 0.95, 70.0, 69.0)
+        assert worst["so3"] == ("ss", 1.3, 0.0, 80.0)
+        assert worst["so2"][3] == 61.0
+        assert worst["so2"][0] == ("ss" if name == "first" else "ff")
+
+
+def test_worst_points_need_every_figure_and_a_point(tmp_path):
+    loop_log(tmp_path / "ss" / "spec" / "loop" / "ss_temp_0_vdd_1.3", (70.0, 61.0))
+    with pytest.raises(MeasureError, match="pm_diff_so3_deg"):
+        budget.worst_points(tmp_path)
+    with pytest.raises(MeasureError, match="no loop run"):
+        budget.worst_points(tmp_path / "empty")
+    with pytest.raises(MeasureError):
+        budget.parse_point("ss_sample_440001")
+
+
+def budget_runs(tmp_path, base=60.0, o1=(59.5, 58.9), out=(59.0, 58.1)):
+    corners = tmp_path / "corners"
+    loop_log(corners / "ss" / "spec" / "loop" / "ss_temp_0_vdd_1.3", (base + 5, base + 10, base))
+    loop_log(corners / "ff" / "spec" / "loop" / "ff_temp_0_vdd_1.3", (base + 6, base + 11, base + 1))
+    loads = tmp_path / "loads"
+    values = {"none": 0.0, "o1_10f": base - o1[0], "o1_20f": base - o1[1], "out_50f": base - out[0],
+              "out_100f": base - out[1]}
+    for load, lost in values.items():
+        loop_log(budget.run_folder(loads, load, "ss", 1.3, 0.0), (base + 5 - lost, base + 10 - lost, base - lost))
+    return corners, loads
+
+
+def test_budget_of_known_losses(tmp_path):
+    corners, loads = budget_runs(tmp_path)
+    body = budget.record(corners, loads, "make margin-budget")
+    print(body)
+    assert "| SO3 | ss, 1.3 V, 0 C | 60.00 | 0.50 | 0.55 | 1.00 | 0.95 |" in body
+    assert "SO3 keeps 55 deg with about 91 fF on each side of o1 alone, or 250 fF on each output alone." in body
+    assert "make margin-budget" in body
+
+
+def test_budget_without_a_loss_or_a_run_fails(tmp_path):
+    corners, loads = budget_runs(tmp_path / "flat", o1=(60.0, 60.0))
+    with pytest.raises(MeasureError, match="did not lower"):
+        budget.record(corners, loads, "make margin-budget")
+    corners, loads = budget_runs(tmp_path / "gone")
+    (budget.run_folder(loads, "out_100f", "ss", 1.3, 0.0) / "command.log").unlink()
+    with pytest.raises(MeasureError):
+        budget.record(corners, loads, "make margin-budget")
+
+
+def test_netlist_copies_carry_their_loads(tmp_path):
+    source = tmp_path / "spice"
+    source.mkdir()
+    (source / "so_opamp.sp").write_text(OPAMP)
+    (source / "bias.sp").write_text(BIAS)
+    loads = budget.write_netlists(source, tmp_path / "netlists")
+    assert loads == list(budget.LOADS)
+    assert (tmp_path / "netlists" / "none" / "so_opamp.sp").read_text() == OPAMP
+    assert (tmp_path / "netlists" / "out_100f" / "bias.sp").read_text() == BIAS
+    assert "c=100f" in (tmp_path / "netlists" / "out_100f" / "so_opamp.sp").read_text()
+    (source / "so_opamp.sp").unlink()
+    with pytest.raises(MeasureError):
+        budget.write_netlists(source, tmp_path / "again")
