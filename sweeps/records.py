@@ -324,7 +324,7 @@ def loop_mismatch(pilot_dir, pilot_corners, rundir, corner, labels, seconds, com
     failed_text = (f" The loop bench failed on seeds {', '.join(map(str, failed))}, so their margins are missing and "
                    f"their gains come from the run tables (loop_dv.txt and the others)." if failed else "")
     body = "\n\n".join([
-        "The first-stage load is a diode with a cross-coupled pair at 0.75 of its width, so mismatch between the "
+        "The first-stage load is a diode with a cross-coupled pair at 0.9 of its width, so mismatch between the "
         "two can raise the cross gain to the diode's and latch the stage. The loop then shows a differential DC "
         "gain that collapses or changes sign. The ratio of the two devices' gm moves with their threshold "
         "mismatch times gm/Id, which is highest in weak inversion and at low temperature, so the least margin is "
@@ -333,11 +333,13 @@ def loop_mismatch(pilot_dir, pilot_corners, rundir, corner, labels, seconds, com
         "same draws:",
         table(["Point", "Widest gain sigma (dB)"], pilot_rows),
         lead + f" The main run is at {labels[corner]}, over {len(samples)} samples (seeds {seed_range(samples)}). The DC "
-        f"gain is |T| at 1 kHz in dB, negative where Re T has turned negative.",
+        f"gain is |T| at 1 kHz in dB, negative where Re T has turned negative. The loop bench takes the four "
+        f"injection runs of a sample from one copy of each op-amp's setup, so they share one mismatch draw.",
         table(["Op-amp", "DC gain min (dB)", "DC gain mean (dB)", "PM diff min (deg)", "PM diff mean (deg)",
                "PM cm min (deg)", "PM cm mean (deg)"], rows),
         latch_text + failed_text,
-        f"One sample took {seconds:.1f} s of CPU (one ngspice thread, all three op-amps and four runs each).",
+        f"One sample took {seconds:.1f} s of CPU (one ngspice thread, one copy of each op-amp's setup and four ac "
+        f"runs).",
         origin(command),
     ])
     return body

@@ -11,6 +11,10 @@ different circuits. An operating point of that deck, run by hand with ngspice, p
 had settled with the sinks off. At nominal devices the copies are identical, so the CI rows at the 12 corner points
 are not affected.
 
-Fix (not made yet): inject in one copy of each fixture and run the AC analysis twice, once per injection, so that
-both answers come from the same draws. Until then the margins and gains of the loop-under-mismatch record in
-`doc/mismatch.md` come from mixed copies, and the run stays listed under `loop-mismatch` in `signoff/pending`.
+Fix: the bench now places one copy of each op-amp's setup with every injection source in it (the break sources
+and the current sources, all at dc 0 and ac 0) and runs four `ac` analyses in one ngspice session. Between them
+`alter` sets the AC magnitude of the run's own sources to 1 and of the others to 0, and each run writes its own
+table (`loop_dv.txt`, `loop_di.txt`, `loop_cv.txt`, `loop_ci.txt`). One sample is then one draw of the mismatch.
+At nominal devices the figures are unchanged: the 80 figures of the loop bench at tt, 0.95 V and 1.3 V, 0 C and
+70 C, agree with those of the four-copy bench to the six digits printed (schematic, commit 9774dfd against its
+parent c1af80f). The loop-under-mismatch record in `doc/mismatch.md` was regenerated with this bench.
