@@ -39,7 +39,7 @@ XMlxo dr dr vss vss sg13_lv_nmos w=2.7u l=8u as=0.92p ad=0.92p ps=6.08u pd=6.08u
 * diode-connected sink would hold it near 0.3 V instead, and the drivers' drain-induced lowering at L = 1 um
 * would then put the outputs about 0.2 V low.
 XMpr rx vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMdr rx o1r csr vss sg13_lv_nmos w=1.45u l=1u ng=2 as=0.493p ad=0.493p ps=3.58u pd=3.58u
+XMdr rx o1r csr vss sg13_lv_nmos w=1.1u l=1u ng=2 as=0.37p ad=0.37p ps=2.88u pd=2.88u
 XMkr rx vbn csr vss sg13_lv_nmos w=1.5u l=1u ng=2 as=0.51p ad=0.51p ps=4.02u pd=4.02u
 XMswr csr vdd vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 

@@ -62,10 +62,8 @@ XMsrcp outp vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=80.68u
 XMsrcn outn vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
 * drivers, eight fingers against the replica's two
-* Their gm sets the second pole under SO3's load. 5.8u/1u carries about 37% of the source current at ss and
-* 82% at ff, 1.3 V, 70 C, where the sinks keep 3 uA to control the common mode.
-XMdrp outp o1p csp vss sg13_lv_nmos w=5.8u l=1u ng=8 as=1.972p ad=1.972p ps=12.28u pd=12.28u
-XMdrn outn o1n csn vss sg13_lv_nmos w=5.8u l=1u ng=8 as=1.972p ad=1.972p ps=12.28u pd=12.28u
+XMdrp outp o1p csp vss sg13_lv_nmos w=4.4u l=1u ng=8 as=1.5p ad=1.5p ps=10.48u pd=10.48u
+XMdrn outn o1n csn vss sg13_lv_nmos w=4.4u l=1u ng=8 as=1.5p ad=1.5p ps=10.48u pd=10.48u
 
 * common-mode sinks, eight fingers against the replica's two
 XMkp outp cmfb csp vss sg13_lv_nmos w=6u l=1u ng=8 as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -75,10 +73,10 @@ XMkn outn cmfb csn vss sg13_lv_nmos w=6u l=1u ng=8 as=2.04p ad=2.04p ps=12.68u p
 XMswp csp on vss vss sg13_lv_nmos w=10u l=0.13u ng=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMswn csn on vss vss sg13_lv_nmos w=10u l=0.13u ng=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* Miller compensation, 0.67 pF, with 30 kOhm rppd nulling resistors that put the zero under the second pole
-* A larger resistor lifts SO3's margin but leaves SO2's loop overdamped at ss, 0.95 V, which slows its settling.
-XRzp o1p mzp vss rppd w=1u l=115u
-XRzn o1n mzn vss rppd w=1u l=115u
+* Miller compensation, 0.67 pF, with 35 kOhm rppd nulling resistors that put the zero under the second pole
+* Nine units keep SO3's phase margin near 60 deg at ff, 1.3 V, 0 C, where the first stage is fastest.
+XRzp o1p mzp vss rppd w=1u l=135u
+XRzn o1n mzn vss rppd w=1u l=135u
 XCcp0 mzp outp cap_cmim w=7u l=7u
 XCcp1 mzp outp cap_cmim w=7u l=7u
 XCcp2 mzp outp cap_cmim w=7u l=7u
