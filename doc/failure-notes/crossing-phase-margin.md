@@ -29,6 +29,7 @@ other's and was not run at the other points.
 
 ## Status
 
-Not mended. The op-amp keeps 9 Miller units and 35 kOhm, and the case stays listed under `crossings` in
-`signoff/pending`. A mend has to raise the second pole (the drivers' gm against the output load) rather than move
-the zero, and then be run through the `loop`, `settle` and `response` benches at every point.
+Not mended. Raising the second pole through wider drivers met the margin, but put the turn-on common mode 28 mV
+or more from VDD/2 at ff, 1.3 V, 70 C, against 24.5 mV now and the limit of 30 mV (failure note "Wider drivers trade the phase margin against the turn-on common
+mode"). The op-amp keeps 9 Miller units and 35 kOhm, and the case stays listed under `crossings` in
+`signoff/pending`.
