@@ -110,15 +110,15 @@ crossings:
 MARGIN_OUT := $(SWEEP_OUT)/margin-budget
 MARGIN_CORNERS_RUN = for corner in tt ss ff; do signoff sim $(SWEEPS) loop --corner $$corner -D netlists=$(NETLISTS) \
 	-j $(SIM_JOBS) --out $(MARGIN_OUT)/corners/$$corner $(MISSES_ALLOWED); done
-MARGIN_LOADS_RUN = for point in $$points; do set -- $$(echo $$point | tr : " "); for load in $$loads; do \
+MARGIN_LOADS_RUN = points=$$($(PYTHON) -m sweeps.plan margin-points $(MARGIN_OUT)/corners) || exit 1; \
+	loads=$$($(PYTHON) -m sweeps.plan margin-loads $(MARGIN_OUT)/netlists --netlists $(NETLISTS)) || exit 1; \
+	for point in $$points; do set -- $$(echo $$point | tr : " "); for load in $$loads; do \
 	signoff sim $(SWEEPS) loop --corner $$1 --at vdd=$$2 --at temp=$$3 -D netlists=$(MARGIN_OUT)/netlists/$$load \
 	-j $(SIM_JOBS) --out $(MARGIN_OUT)/loads/$$load/$$1_$$2_$$3 $(MISSES_ALLOWED); done; done
 
 # Each op-amp runs at its own worst corner point with copies of the netlists that carry added capacitors.
 margin-budget:
 	$(MARGIN_CORNERS_RUN)
-	points=$$($(PYTHON) -m sweeps.plan margin-points $(MARGIN_OUT)/corners) || exit 1; \
-	loads=$$($(PYTHON) -m sweeps.plan margin-loads $(MARGIN_OUT)/netlists --netlists $(NETLISTS)) || exit 1; \
 	$(MARGIN_LOADS_RUN)
 	$(PYTHON) -m sweeps.plan margin-budget $(MARGIN_OUT)/loads --corners $(MARGIN_OUT)/corners \
 		--command '$(strip $(MARGIN_CORNERS_RUN)); $(strip $(MARGIN_LOADS_RUN))'

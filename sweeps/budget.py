@@ -160,6 +160,6 @@ def record(corners_dir, rundir, command):
                        "Outputs, from 100 fF"], rows),
         "Taken linearly from the larger loss of each node, the margin down to the specification's "
         f"{LIMIT_DEG} deg allows the following. " + " ".join(notes) + " The two kinds of capacitance draw on the "
-        "same margin, so a layout that adds both must keep the sum of the two fractions of these amounts under one.",
+        "same margin, so a layout that spends half the amount on o1 has half the amount on the outputs left.",
         records.origin(command),
     ])
