@@ -17,4 +17,6 @@ and the current sources, all at dc 0 and ac 0) and runs four `ac` analyses in on
 table (`loop_dv.txt`, `loop_di.txt`, `loop_cv.txt`, `loop_ci.txt`). One sample is then one draw of the mismatch.
 At nominal devices the figures are unchanged: the 80 figures of the loop bench at tt, 0.95 V and 1.3 V, 0 C and
 70 C, agree with those of the four-copy bench to the six digits printed (schematic, commit 9774dfd against its
-parent c1af80f). The loop-under-mismatch record in `doc/mismatch.md` was regenerated with this bench.
+parent c1af80f). The loop-under-mismatch record in `doc/mismatch.md` was regenerated with this bench. It still
+stopped on one sample of 200, now from a single draw whose bias cell turns the sinks off (failure note "The
+replica turns the sinks off under mismatch").
