@@ -238,10 +238,8 @@ def cm_mismatch(rundir, corners, command):
 # Loop under mismatch
 
 def signed_dc_gains(folder, bench):
-    """Return {op-amp: differential T at the lowest frequency, in dB with the sign of Re T} from loop.txt."""
-    columns = [f"{run}_{amplifier}_{name}_{part}" for run in bench.RUNS for amplifier in bench.AMPLIFIERS
-               for name in bench.probes(run, amplifier) for part in ("re", "im")]
-    data = bench.read(Path(folder) / bench.DATA, columns)
+    """Return {op-amp: differential T at the lowest frequency, in dB with the sign of Re T} from the run tables."""
+    data = bench.load(folder)
     gains = {}
     for amplifier in bench.AMPLIFIERS:
         differential, _ = bench.loops(data, amplifier)
@@ -324,9 +322,9 @@ def loop_mismatch(pilot_dir, pilot_corners, rundir, corner, labels, seconds, com
         latch_text = (f"None of the {len(samples)} samples latched: every differential DC loop gain kept its sign "
                       f"and stayed within {COLLAPSE_DB:.0f} dB of its op-amp's median.")
     failed_text = (f" The loop bench failed on seeds {', '.join(map(str, failed))}, so their margins are missing and "
-                   f"their gains come from loop.txt." if failed else "")
+                   f"their gains come from the run tables (loop_dv.txt and the others)." if failed else "")
     body = "\n\n".join([
-        "The first-stage load is a diode with a cross-coupled pair at 0.75 of its width, so mismatch between the "
+        "The first-stage load is a diode with a cross-coupled pair at 0.9 of its width, so mismatch between the "
         "two can raise the cross gain to the diode's and latch the stage. The loop then shows a differential DC "
         "gain that collapses or changes sign. The ratio of the two devices' gm moves with their threshold "
         "mismatch times gm/Id, which is highest in weak inversion and at low temperature, so the least margin is "
@@ -335,11 +333,13 @@ def loop_mismatch(pilot_dir, pilot_corners, rundir, corner, labels, seconds, com
         "same draws:",
         table(["Point", "Widest gain sigma (dB)"], pilot_rows),
         lead + f" The main run is at {labels[corner]}, over {len(samples)} samples (seeds {seed_range(samples)}). The DC "
-        f"gain is |T| at 1 kHz in dB, negative where Re T has turned negative.",
+        f"gain is |T| at 1 kHz in dB, negative where Re T has turned negative. The loop bench takes the four "
+        f"injection runs of a sample from one copy of each op-amp's setup, so they share one mismatch draw.",
         table(["Op-amp", "DC gain min (dB)", "DC gain mean (dB)", "PM diff min (deg)", "PM diff mean (deg)",
                "PM cm min (deg)", "PM cm mean (deg)"], rows),
         latch_text + failed_text,
-        f"One sample took {seconds:.1f} s of CPU (one ngspice thread, all three op-amps and four runs each).",
+        f"One sample took {seconds:.1f} s of CPU (one ngspice thread, one copy of each op-amp's setup and four ac "
+        f"runs).",
         origin(command),
     ])
     return body
