@@ -16,6 +16,7 @@ from measure.wave import MeasureError, ngspice, open_run, read  # noqa: E402
 
 # The untrimmed offset is measured at one point only.
 UNTRIMMED_AT = {"corner": "tt", "vdd": 1.1, "temp": 27.0}
+TRIM_VDD = 1.1
 TRAN_CODE = trimbench.MIDDLE
 CLOCK_START = 1e-6
 CYCLES = 45
@@ -23,7 +24,7 @@ FIT_START = 10
 WAVES = "untrimmed.txt"
 COLUMNS = ["v(outp)", "v(outn)", "v(xdut.ph2)"]
 
-# R1 = 2 R2 of rppd, 0.5 um wide at about 260 ohm/sq
+# R1 = 2 R2 of rppd, 0.5 um wide at about 260 ohm/sq, for trimbench.LOOP_BETA
 R2 = "w=0.5u l=770u"
 R1 = "w=0.5u l=1540u"
 DIVIDER_FOOT = 0.2
@@ -82,25 +83,41 @@ def dc_deck(header, netlist, vdd):
 
     # solve one operating point a code in one session, so that the sample keeps its mismatch
     control = ["", ".control"]
-    for code in trimbench.CODES:
-        control += [f"alter vt{bit} dc = {vdd * value:.6g}" for bit, value in enumerate(code_bits(code))]
-        control += operating_point(str(code))
+    control += code_points(vdd, trimbench.POINT)
 
-    # move the n-side foot to read SO1's gain at the middle code
-    control += [f"alter vt{bit} dc = {vdd * value:.6g}" for bit, value in enumerate(code_bits(trimbench.MIDDLE))]
-    control += [f"alter vprobe dc = {PROBE_V}"]
-    control += operating_point("probe")
+    # repeat the codes at the trim supply for the step's supply dependence
+    if not at_trim_supply(vdd):
+        control += [f"alter vdd dc = {TRIM_VDD:g}", f"alter vref dc = {TRIM_VDD:g}", "alter vprobe dc = 0"]
+        control += code_points(TRIM_VDD, trimbench.REFERENCE)
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
-def operating_point(label):
+def code_points(vdd, keyword):
+    """Return the control lines that solve every code of trimbench.CODES and the gain probe at vdd."""
+    control = []
+    for code in trimbench.CODES:
+        control += pin_levels(code, vdd)
+        control += operating_point(keyword, str(code))
+
+    # move the n-side foot to read SO1's gain at the middle code
+    control += pin_levels(trimbench.MIDDLE, vdd)
+    control += [f"alter vprobe dc = {PROBE_V}"]
+    control += operating_point(keyword, "probe")
+    return control
+
+
+def pin_levels(code, vdd):
+    return [f"alter vt{bit} dc = {vdd * value:.6g}" for bit, value in enumerate(code_bits(code))]
+
+
+def operating_point(keyword, label):
     return [
         "op",
         "let vid_uv = 1e6*(v(inp)-v(inn))",
         "let vod_uv = 1e6*(v(outp)-v(outn))",
         "let voc_uv = 1e6*(v(outp)+v(outn))/2",
-        f'echo "trim_point {label} $&vid_uv $&vod_uv $&voc_uv"',
+        f'echo "{keyword} {label} $&vid_uv $&vod_uv $&voc_uv"',
     ]
 
 
@@ -149,9 +166,21 @@ def simulate(directory, name, body):
         progress(f"{name}: {time.monotonic() - started:.1f} s")
 
 
+def at_trim_supply(vdd):
+    return math.isclose(vdd, TRIM_VDD, abs_tol=1e-6)
+
+
 def at_untrimmed_point(corner, vdd, temp):
     return (corner == UNTRIMMED_AT["corner"] and math.isclose(vdd, UNTRIMMED_AT["vdd"], abs_tol=1e-6)
             and temp is not None and math.isclose(temp, UNTRIMMED_AT["temp"], abs_tol=1e-6))
+
+
+def weigh(log, keyword):
+    """Return the corrected outputs, bit weights and SO1 gain of one set of points in the DC log."""
+    points = trimbench.parse_points(log, keyword=keyword)
+    gain = trimbench.open_loop_gain(points)
+    outputs = trimbench.loop_corrected(trimbench.output_mv(points), gain)
+    return outputs, trimbench.weights(outputs), gain, points
 
 
 def measure(directory, header, netlist, vdd, untrimmed_run):
@@ -159,16 +188,10 @@ def measure(directory, header, netlist, vdd, untrimmed_run):
 
     # weigh the bits on SO1
     log = simulate(directory, "trim_dc", dc_deck(header, netlist, vdd))
-    points = trimbench.parse_points(log)
-    outputs = trimbench.output_mv(points)
-    gain = trimbench.open_loop_gain(points)
-    weights = trimbench.weights(outputs)
-    progress("bit weights at the output, LSB first: " + ", ".join(f"{value:.4f}" for value in weights) + " mV")
+    outputs, weights, gain, points = weigh(log, trimbench.POINT)
     progress(f"SO1 gain {gain:.1f}, output common mode {points[0]['voc']:.3f} V at code 0")
-
-    # A divider of beta 1/3 leaves SO1 at -Vos A beta/(1 + A beta), so every weight reads low by about
-    # 1/(A beta): a few percent for A of 60 to 90. The error is reported, not corrected.
-    progress(f"finite-gain error of the weights about {100 / (1 + gain / 3):.1f}%")
+    progress(f"weights raised {100 / (gain * trimbench.LOOP_BETA):.2f}% for SO1's finite gain")
+    progress("bit weights at the output, LSB first: " + ", ".join(f"{value:.4f}" for value in weights) + " mV")
 
     # take the offset of the whole filter at the middle code
     untrimmed = None
@@ -186,6 +209,19 @@ def measure(directory, header, netlist, vdd, untrimmed_run):
     for name in ("step_mv", "range_mv", "dnl_mid_lsb", "superposition_mv", "lsb_mv"):
         figures[name] = results[name]
     figures["gain_so1"] = gain
+
+    # compare the step with the same sample's at the trim supply
+    if at_trim_supply(vdd):
+        progress(f"step_supply_pct is 0 by definition at the trim supply, {TRIM_VDD:g} V")
+        figures["step_supply_pct"] = 0.0
+    else:
+        reference_outputs, _, reference_gain, _ = weigh(log, trimbench.REFERENCE)
+        reference = trimbench.figures(reference_outputs)
+        progress(f"at {TRIM_VDD:g} V: step {reference['step_mv']:.4f} mV, LSB {reference['lsb_mv']:.4f} mV, "
+                 f"SO1 gain {reference_gain:.1f}")
+        progress(f"LSB against {TRIM_VDD:g} V: "
+                 f"{trimbench.supply_pct(results['lsb_mv'], reference['lsb_mv']):+.3f}%")
+        figures["step_supply_pct"] = trimbench.supply_pct(results["step_mv"], reference["step_mv"])
     return figures
 
 

@@ -16,19 +16,25 @@ MIDDLE = 2 ** (BITS - 1)
 # SO1 sees (Cin + Cf + Cq)/Cf = (4.0625 + 4 + 4)/4 from its input to the filter output, inverted.
 OUTPUT_GAIN = -(4.0625 + 4 + 4) / 4
 
-POINT = re.compile(r"^trim_point\s+(\S+)\s+(.*)$")
+# SO1 closes its loop on dividers of R1 = 2 R2 in the DC deck.
+LOOP_BETA = 1 / 3
+
+POINT = "trim_point"
+REFERENCE = "trim_reference"
 FIELDS = ("vid", "vod", "voc")
 
 
-def parse_points(text, codes=CODES, probe=True):
-    """Return {code: {field: volts}} from the trim_point lines of an ngspice log.
+def parse_points(text, codes=CODES, probe=True, keyword=POINT):
+    """Return {code: {field: volts}} from the lines of an ngspice log that start with keyword.
 
     A line reads 'trim_point CODE vid_uv vod_uv voc_uv' with values in microvolts, and the probe
-    point (the gain check) uses the name 'probe' in place of the code.
+    point (the gain check) uses the name 'probe' in place of the code. The deck's second set of points,
+    at the trim supply, starts with 'trim_reference' instead.
     """
+    pattern = re.compile(rf"^{re.escape(keyword)}\s+(\S+)\s+(.*)$")
     points = {}
     for line in text.splitlines():
-        match = POINT.match(line.strip())
+        match = pattern.match(line.strip())
         if not match:
             continue
         label, rest = match.groups()
@@ -75,6 +81,29 @@ def open_loop_gain(points, base_code=MIDDLE):
     if delta_in == 0:
         raise MeasureError("probe did not move the input")
     return delta_out / delta_in
+
+
+def loop_corrected(outputs, gain, beta=LOOP_BETA):
+    """Return the outputs scaled by (1 + A beta)/(A beta).
+
+    With its loop closed, SO1 settles its input at -Vos A beta/(1 + A beta), so every offset reads low by
+    1/(1 + A beta) of itself.
+    """
+    gain = finite(gain, "SO1 gain")
+    loop = gain * finite(beta, "feedback factor")
+    if loop <= 0:
+        raise MeasureError(f"loop gain {loop:.4g} is not positive, the DC deck does not close SO1's loop")
+    scale = (1 + loop) / loop
+    return {code: finite(value, f"output at code {code}") * scale for code, value in outputs.items()}
+
+
+def supply_pct(step_mv, reference_step_mv):
+    """Return 100 (step / reference step - 1), the change of the step against the trim supply."""
+    step = finite(step_mv, "step")
+    reference = finite(reference_step_mv, "reference step")
+    if reference <= 0 or step <= 0:
+        raise MeasureError(f"steps of {step:.4g} mV and {reference:.4g} mV cannot be compared")
+    return 100 * (step / reference - 1)
 
 
 def weights(outputs):

@@ -38,6 +38,17 @@ def log_of(outputs, probe=True, gain=70.0):
     return "\n".join(lines) + "\n"
 
 
+def closed_loop_log(outputs, gain=60.0, keyword=trimbench.POINT, probe=True):
+    """Return log lines of SO1 closed at LOOP_BETA with gain, whose true outputs are outputs in mV."""
+    loop = gain * trimbench.LOOP_BETA
+    settled = {code: -value / trimbench.OUTPUT_GAIN * 1e3 * loop / (1 + loop) for code, value in outputs.items()}
+    lines = [f"{keyword} {code} {vid:.9f} {-vid / trimbench.LOOP_BETA:.9f} 550000" for code, vid in settled.items()]
+    if probe:
+        vid = settled[trimbench.MIDDLE]
+        lines.append(f"{keyword} probe {vid + 100:.9f} {-vid / trimbench.LOOP_BETA + 100 * gain:.9f} 549900")
+    return "\n".join(lines) + "\n"
+
+
 # parsing
 
 def test_parse_reads_every_code_in_volts():
@@ -84,6 +95,83 @@ def test_empty_value_raises():
     text = log_of(outputs_of(BINARY)).replace("trim_point 2 ", "trim_point 2 \n", 1)
     with pytest.raises(MeasureError):
         trimbench.parse_points(text)
+
+
+def test_reference_points_are_read_apart():
+    text = closed_loop_log(outputs_of(BINARY)) + closed_loop_log(outputs_of(BINARY, 4.0), keyword="trim_reference")
+    points = trimbench.parse_points(text)
+    reference = trimbench.parse_points(text, keyword=trimbench.REFERENCE)
+    assert reference[0]["vid"] != pytest.approx(points[0]["vid"])
+    with pytest.raises(MeasureError, match="code 0"):
+        trimbench.parse_points(closed_loop_log(outputs_of(BINARY)), keyword=trimbench.REFERENCE)
+
+
+# finite-gain correction
+
+def test_loop_correction_known_answer():
+    corrected = trimbench.loop_corrected({0: 2.0, 1: -1.0}, 60.0)
+    assert corrected[0] == pytest.approx(2.1, rel=1e-12)
+    assert corrected[1] == pytest.approx(-1.05, rel=1e-12)
+
+
+@pytest.mark.parametrize("gain", [60.0, 250.0])
+def test_corrected_weights_are_the_open_loop_weights(gain):
+    points = trimbench.parse_points(closed_loop_log(outputs_of(BINARY, 1.5), gain))
+    assert trimbench.open_loop_gain(points) == pytest.approx(gain, rel=1e-6)
+    raw = trimbench.weights(trimbench.output_mv(points))
+    assert raw == pytest.approx([value / (1 + 3 / gain) for value in BINARY], rel=1e-6)
+    corrected = trimbench.loop_corrected(trimbench.output_mv(points), trimbench.open_loop_gain(points))
+    assert trimbench.weights(corrected) == pytest.approx(BINARY, rel=1e-6)
+
+
+@pytest.mark.parametrize("gain", [-60.0, 0.0, float("nan"), None, "x"])
+def test_bad_gain_raises(gain):
+    with pytest.raises(MeasureError):
+        trimbench.loop_corrected({0: 1.0}, gain)
+
+
+# step against the trim supply
+
+def test_supply_pct_known_answer_in_both_orders():
+    assert trimbench.supply_pct(0.66, 0.6) == pytest.approx(10.0)
+    assert trimbench.supply_pct(0.6, 0.66) == pytest.approx(-100 / 11)
+    assert trimbench.supply_pct(0.6, 0.6) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("step, reference", [(0.6, 0.0), (0.6, -0.6), (-0.6, 0.6), (float("nan"), 0.6),
+                                             (0.6, None)])
+def test_bad_steps_raise(step, reference):
+    with pytest.raises(MeasureError):
+        trimbench.supply_pct(step, reference)
+
+
+def measure_from_log(monkeypatch, tmp_path, text, vdd):
+    bench = load_bench()
+    monkeypatch.setattr(bench, "simulate", lambda *args: text)
+    return bench.measure(tmp_path, "header.sp", "cells.sp", vdd, False)
+
+
+@pytest.mark.parametrize("scale, expected", [(1.1, 10.0), (0.95, -5.0)])
+def test_bench_prints_the_step_against_the_trim_supply(monkeypatch, tmp_path, scale, expected):
+    weights = [scale * value for value in BINARY]
+    text = (closed_loop_log(outputs_of(weights, 2.0), gain=60.0)
+            + closed_loop_log(outputs_of(BINARY, -1.0), gain=90.0, keyword=trimbench.REFERENCE))
+    figures = measure_from_log(monkeypatch, tmp_path, text, 0.95)
+    assert figures["step_supply_pct"] == pytest.approx(expected, rel=1e-6)
+    assert figures["step_mv"] == pytest.approx(0.5 * scale, rel=1e-6)
+    assert figures["gain_so1"] == pytest.approx(60.0, rel=1e-6)
+
+
+def test_bench_without_reference_points_fails(monkeypatch, tmp_path):
+    text = closed_loop_log(outputs_of(BINARY))
+    with pytest.raises(MeasureError, match="code 0"):
+        measure_from_log(monkeypatch, tmp_path, text, 1.3)
+
+
+def test_bench_at_the_trim_supply_prints_zero(monkeypatch, tmp_path):
+    figures = measure_from_log(monkeypatch, tmp_path, closed_loop_log(outputs_of(BINARY)), 1.1)
+    assert figures["step_supply_pct"] == 0.0
+    assert figures["step_mv"] == pytest.approx(0.5, rel=1e-6)
 
 
 # arithmetic
@@ -212,6 +300,23 @@ def test_deck_visits_every_code():
     assert labels == [str(code) for code in trimbench.CODES] + ["probe"]
     assert deck.count("\nop\n") == len(labels)
     assert ".option reltol=1e-4 rshunt=1e11" in deck
+    assert "trim_reference" not in deck
+
+
+def test_deck_repeats_every_code_at_the_trim_supply():
+    deck = load_bench().dc_deck("header.sp", "cells.sp", 0.95)
+    lines = deck.splitlines()
+    echoes = [line.split()[1:3] for line in lines if line.startswith('echo "')]
+    labels = [str(code) for code in trimbench.CODES] + ["probe"]
+    assert echoes == [['"trim_point', label] for label in labels] + [['"trim_reference', label] for label in labels]
+
+    # the second set runs at 1.1 V with the probe back at zero
+    start = lines.index("alter vdd dc = 1.1")
+    assert "alter vref dc = 1.1" in lines[start:start + 3]
+    assert "alter vprobe dc = 0" in lines[start:start + 3]
+    assert "alter vt5 dc = 1.1" in lines[start:]
+    assert "alter vt5 dc = 0.95" in lines[:start]
+    assert "alter vt5 dc = 1.1" not in lines[:start]
 
 
 def test_untrimmed_point_is_tt_only():
