@@ -2,7 +2,7 @@ trim_dac bench: steered current per code
 
 Vdd vdd 0 {vdd}
 
-* bias cell on 1 uA from a source of 50 MOhm output resistance; one unit is iref/64
+* bias cell on 1 uA from a source of 50 MOhm output resistance; one unit is 3 iref/160
 Vref vref 0 {vdd}
 Iref vref iref 1u
 Rref vref iref 50meg
@@ -51,10 +51,10 @@ foreach code 1 2 4 8 16 32
 end
 let lsb = sum/63
 
-* take the mid-code step, the total and the ratio to iref/64
+* take the mid-code step, the total and the ratio to 3 iref/160
 let dnl = (itrp[32] - itrp[31])/lsb - 1
 let itot = (itrp[63] + itrn[63])/1000
-let ibias = 1000/64
+let ibias = 3000/160
 let ratio = lsb/ibias
 echo "i0_na = $&i0"
 echo "lsb_na = $&lsb"

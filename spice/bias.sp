@@ -20,9 +20,17 @@ XMpt1 vbt1 vbt1 vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u p
 XMn3 vbp iref vss vss sg13_lv_nmos w=7u l=4u ng=14 as=2.38p ad=2.38p ps=14.68u pd=14.68u
 XMpp vbp vbp vdd vdd sg13_lv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* itrim, 0.25 uA in 16 DAC units, 15.6 nA each
-XMn4 itrim iref vss vss sg13_lv_nmos w=1u l=4u ng=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMu itrim itrim vdd vdd sg13_lv_pmos w=32u l=16u ng=16 as=10.9p ad=10.9p ps=64.7u pd=64.7u
+* itrim, 0.375 uA in 20 DAC units, 18.75 nA each
+* A cascode holds XMn4's drain near the reference diode's. Left on itrim, the drain followed VDD and
+* raised the trim step by 10% from 0.95 V to 1.3 V.
+XMn4 ntc iref vss vss sg13_lv_nmos w=1.5u l=4u ng=3 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMn4c itrim ncas ntc vss sg13_lv_nmos w=1.5u l=4u ng=3 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMu itrim itrim vdd vdd sg13_lv_pmos w=40u l=16u ng=20 as=13.6p ad=13.6p ps=80.7u pd=80.7u
+
+* DAC cascode bias, two stacked diodes on about 40 nA
+XMcb ncas vbt vdd vdd sg13_lv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMct ncas ncas nmid vss sg13_lv_nmos w=0.5u l=16u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMcd nmid nmid vss vss sg13_lv_nmos w=0.5u l=16u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * vcmi, 2 uA in 100 kOhm of rppd
 XMpc vcmi vbt vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u
