@@ -212,16 +212,16 @@ def measure(directory, header, netlist, vdd, untrimmed_run):
 
     # compare the step with the same sample's at the trim supply
     if at_trim_supply(vdd):
-        progress(f"step_supply_pct is 0 by definition at the trim supply, {TRIM_VDD:g} V")
+        progress(f"step_supply_pct and lsb_supply_pct are 0 by definition at the trim supply, {TRIM_VDD:g} V")
         figures["step_supply_pct"] = 0.0
+        figures["lsb_supply_pct"] = 0.0
     else:
         reference_outputs, _, reference_gain, _ = weigh(log, trimbench.REFERENCE)
         reference = trimbench.figures(reference_outputs)
         progress(f"at {TRIM_VDD:g} V: step {reference['step_mv']:.4f} mV, LSB {reference['lsb_mv']:.4f} mV, "
                  f"SO1 gain {reference_gain:.1f}")
-        progress(f"LSB against {TRIM_VDD:g} V: "
-                 f"{trimbench.supply_pct(results['lsb_mv'], reference['lsb_mv']):+.3f}%")
         figures["step_supply_pct"] = trimbench.supply_pct(results["step_mv"], reference["step_mv"])
+        figures["lsb_supply_pct"] = trimbench.supply_pct(results["lsb_mv"], reference["lsb_mv"])
     return figures
 
 

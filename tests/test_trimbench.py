@@ -158,8 +158,19 @@ def test_bench_prints_the_step_against_the_trim_supply(monkeypatch, tmp_path, sc
             + closed_loop_log(outputs_of(BINARY, -1.0), gain=90.0, keyword=trimbench.REFERENCE))
     figures = measure_from_log(monkeypatch, tmp_path, text, 0.95)
     assert figures["step_supply_pct"] == pytest.approx(expected, rel=1e-6)
+    assert figures["lsb_supply_pct"] == pytest.approx(expected, rel=1e-6)
     assert figures["step_mv"] == pytest.approx(0.5 * scale, rel=1e-6)
     assert figures["gain_so1"] == pytest.approx(60.0, rel=1e-6)
+
+
+def test_msb_alone_moves_the_step_more_than_the_lsb(monkeypatch, tmp_path):
+    weights = list(BINARY)
+    weights[5] *= 1.02
+    text = (closed_loop_log(outputs_of(weights), gain=60.0)
+            + closed_loop_log(outputs_of(BINARY), gain=60.0, keyword=trimbench.REFERENCE))
+    figures = measure_from_log(monkeypatch, tmp_path, text, 1.3)
+    assert figures["step_supply_pct"] == pytest.approx(100 * (0.82 / 0.5 - 1), rel=1e-6)
+    assert figures["lsb_supply_pct"] == pytest.approx(100 * 0.32 / 31.5, rel=1e-6)
 
 
 def test_bench_without_reference_points_fails(monkeypatch, tmp_path):
@@ -171,6 +182,7 @@ def test_bench_without_reference_points_fails(monkeypatch, tmp_path):
 def test_bench_at_the_trim_supply_prints_zero(monkeypatch, tmp_path):
     figures = measure_from_log(monkeypatch, tmp_path, closed_loop_log(outputs_of(BINARY)), 1.1)
     assert figures["step_supply_pct"] == 0.0
+    assert figures["lsb_supply_pct"] == 0.0
     assert figures["step_mv"] == pytest.approx(0.5, rel=1e-6)
 
 
