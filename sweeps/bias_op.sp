@@ -30,6 +30,10 @@ let i_vbp_ua = 1e6*@n.xbias.xmpp.nsg13_lv_pmos[ids]
 let i_vcmi_ua = 1e6*@n.xbias.xmpc.nsg13_lv_pmos[ids]
 let i_replica1_ua = 1e6*@n.xbias.xmpo.nsg13_lv_pmos[ids]
 let i_replica2_ua = 1e6*@n.xbias.xmpr.nsg13_lv_pmos[ids]
+let i_itrim_ua = 1e6*@n.xbias.xmu.nsg13_lv_pmos[ids]
+let i_cascode_bias_ua = 1e6*@n.xbias.xmcb.nsg13_lv_pmos[ids]
+let vds_xmn4_v = v(xbias.ntc)
+let vds_xmn4c_v = v(itrim) - v(xbias.ntc)
 let i_dac_ua = 1e6*(i(vsrc))
 let idd_ua = 1e6*i(vidd)
 echo "vbn_v = $&vbn_v"
@@ -42,6 +46,10 @@ echo "i_vbp_ua = $&i_vbp_ua"
 echo "i_vcmi_ua = $&i_vcmi_ua"
 echo "i_replica1_ua = $&i_replica1_ua"
 echo "i_replica2_ua = $&i_replica2_ua"
+echo "i_itrim_ua = $&i_itrim_ua"
+echo "i_cascode_bias_ua = $&i_cascode_bias_ua"
+echo "vds_xmn4_v = $&vds_xmn4_v"
+echo "vds_xmn4c_v = $&vds_xmn4c_v"
 echo "i_dac_ua = $&i_dac_ua"
 echo "idd_ua = $&idd_ua"
 .endc
