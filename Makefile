@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/rajah.toml
 
 .PHONY: all response unit test signoff caps crossings clean sweeps offset-groups cm-mismatch loop-mismatch \
-	held-offset-caps settle-trim-codes
+	held-offset-caps settle-trim-codes cm-groups cm-coupling
 
 all: test
 
@@ -46,14 +46,18 @@ SEED_OFFSET_GROUPS := 41
 SEED_CM_MISMATCH := 42
 SEED_LOOP_PILOT := 43
 SEED_LOOP_MISMATCH := 44
+SEED_CM_GROUPS := 45
 CAP_DRIFT_SEEDS ?= 1 2 3 4 5 6 7 8 9 10 11 12
 
 OFFSET_GROUP_SAMPLES ?= 20
 CM_SAMPLES ?= 10
 LOOP_PILOT_SAMPLES ?= 20
 LOOP_SAMPLES ?= 200
+# 20 filter transients of 8 cycles a sample, about 10 minutes of one core at ss, 0.95 V, 0 C, so 6 samples
+# take about 30 minutes on 2 cores
+CM_GROUP_SAMPLES ?= 6
 
-sweeps: offset-groups cm-mismatch loop-mismatch held-offset-caps settle-trim-codes crossings
+sweeps: offset-groups cm-groups cm-coupling cm-mismatch loop-mismatch held-offset-caps settle-trim-codes crossings
 
 OFFSET_GROUPS_RUN = signoff sim $(SWEEPS) offset_groups --corner tt --samples $(OFFSET_GROUP_SAMPLES) \
 	--seed $(SEED_OFFSET_GROUPS) -D netlists=$(NETLISTS) -j $(SIM_JOBS) --out $(SWEEP_OUT)/offset-groups
@@ -61,6 +65,20 @@ OFFSET_GROUPS_RUN = signoff sim $(SWEEPS) offset_groups --corner tt --samples $(
 offset-groups:
 	$(OFFSET_GROUPS_RUN)
 	$(PYTHON) -m sweeps.plan offset-groups $(SWEEP_OUT)/offset-groups --command '$(strip $(OFFSET_GROUPS_RUN))'
+
+CM_GROUPS_RUN = signoff sim $(SWEEPS) cm_groups --corner slow_cold --samples $(CM_GROUP_SAMPLES) \
+	--seed $(SEED_CM_GROUPS) -D netlists=$(NETLISTS) -j $(SIM_JOBS) --out $(SWEEP_OUT)/cm-groups
+
+cm-groups:
+	$(CM_GROUPS_RUN)
+	$(PYTHON) -m sweeps.plan cm-groups $(SWEEP_OUT)/cm-groups --command '$(strip $(CM_GROUPS_RUN))'
+
+CM_COUPLING_RUN = signoff sim $(SWEEPS) cm_coupling --corner fast_hot --at vdd=1.3 --at temp=70 \
+	-D netlists=$(NETLISTS) -j $(SIM_JOBS) --out $(SWEEP_OUT)/cm-coupling
+
+cm-coupling:
+	$(CM_COUPLING_RUN)
+	$(PYTHON) -m sweeps.plan cm-coupling $(SWEEP_OUT)/cm-coupling --command '$(strip $(CM_COUPLING_RUN))'
 
 CM_RUN = for corner in slow_cold fast_hot; do signoff sim $(SWEEPS) cm_end --corner $$corner \
 	--samples $(CM_SAMPLES) --seed $(SEED_CM_MISMATCH) -j $(SIM_JOBS) --out $(SWEEP_OUT)/cm-mismatch/$$corner \

@@ -11,14 +11,14 @@ from sweeps import records  # noqa: E402
 
 MISMATCH_DOC = ROOT / "doc" / "mismatch.md"
 MISMATCH_TITLE = "Mismatch sweeps"
-MISMATCH_SECTIONS = ("Offset by device group", "Common mode under mismatch", "Loop under mismatch",
-                     "Settling at the trim code ends")
+MISMATCH_SECTIONS = ("Offset by device group", "Common mode by device group", "Common mode under mismatch",
+                     "Loop under mismatch", "Settling at the trim code ends")
 MISMATCH_INTRO = (
-    "This record holds the longer sweeps of the filter's blocks, which run outside CI. The first three sections use "
+    "This record holds the longer sweeps of the filter's blocks, which run outside CI. The first four sections use "
     "the kit's mismatch models, which ngspice reads when the corner library is a `_mismatch` one, with fixed seeds. "
     "The last runs the settle bench at the ends of the trim code. You run each with its make target "
-    "(`make offset-groups`, `make cm-mismatch`, `make loop-mismatch`, `make settle-trim-codes`). A target rewrites "
-    "only its own section, and each section names the command and the seeds that made it."
+    "(`make offset-groups`, `make cm-groups`, `make cm-mismatch`, `make loop-mismatch`, `make settle-trim-codes`). "
+    "A target rewrites only its own section, and each section names the command and the seeds that made it."
 )
 
 LABELS = {
@@ -32,6 +32,20 @@ LABELS = {
 }
 
 OFFSET_GROUPS_CORNER = "tt"
+CM_GROUPS_CORNER = "slow_cold"
+CM_COUPLING_POINT = ("fast_hot", 1.3, 70)
+COMMON_MODE_DOC = ROOT / "doc" / "common-mode.md"
+COMMON_MODE_TITLE = "Output common mode"
+COMMON_MODE_INTRO = (
+    "Each op-amp sets its output common mode with a switched-capacitor level shift on the gates of its "
+    "common-mode sinks (`cmfb`). While the op-amp is off, its outputs sit at VDD and `cmfb` is held at `vbn`, "
+    "the level at which the bias cell's output-stage replica sinks its share with its output at VDD/2. At "
+    "turn-on the level-shift capacitors Cls, driven from `on`, lift `cmfb` while the sense capacitors Cs pull "
+    "it down with the falling outputs. Charge conservation on `cmfb` then puts the common mode at "
+    "VDD (1 - Cls/2Cs) + k (Vg - Vh), where Vg is the gate voltage the op-amp's own sinks need, Vh the held "
+    "level and k the total capacitance on `cmfb` over 2Cs. Any capacitance from `cmfb` to a clock line adds "
+    "to Cls, so the level moves by VDD/2Cs for each fF of it."
+)
 CM_CORNERS = ("slow_cold", "fast_hot")
 LOOP_PILOT_CORNERS = ("tt", "slow_cold", "fast_cold", "fast_hot_low")
 
@@ -122,6 +136,16 @@ def write(arguments):
         body = records.offset_groups(arguments.rundir, OFFSET_GROUPS_CORNER, arguments.command)
         records.write_section(arguments.doc or MISMATCH_DOC, MISMATCH_TITLE, "Offset by device group", body,
                                MISMATCH_INTRO, MISMATCH_SECTIONS)
+    elif target == "cm-groups":
+        body = records.cm_groups(arguments.rundir, CM_GROUPS_CORNER, LABELS[CM_GROUPS_CORNER], arguments.command)
+        records.write_section(arguments.doc or MISMATCH_DOC, MISMATCH_TITLE, "Common mode by device group", body,
+                               MISMATCH_INTRO, MISMATCH_SECTIONS)
+    elif target == "cm-coupling":
+        corner, vdd, temp = CM_COUPLING_POINT
+        body = records.cm_coupling(arguments.rundir, pinned_folder(corner, vdd, temp), LABELS[corner],
+                                   arguments.command)
+        records.write_section(arguments.doc or COMMON_MODE_DOC, COMMON_MODE_TITLE, "Coupling from cmfb to on",
+                               body, COMMON_MODE_INTRO)
     elif target == "cm-mismatch":
         corners = [(corner, LABELS[corner]) for corner in CM_CORNERS]
         body = records.cm_mismatch(arguments.rundir, corners, arguments.command)
@@ -149,7 +173,7 @@ def write(arguments):
         records.progress(f"wrote {path}")
 
 
-TARGETS = ("offset-groups", "cm-mismatch", "loop-point", "loop-mismatch", "held-offset-caps", "settle-trim-codes",
+TARGETS = ("offset-groups", "cm-groups", "cm-coupling", "cm-mismatch", "loop-point", "loop-mismatch", "held-offset-caps", "settle-trim-codes",
            "crossings")
 
 

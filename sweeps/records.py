@@ -235,6 +235,90 @@ def cm_mismatch(rundir, corners, command):
     return body
 
 
+# Common mode by device group
+
+def cm_groups(rundir, corner, label, command):
+    from sweeps import cm_groups as groups
+    folders = sample_folders(rundir, "cm_groups", corner)
+    cells = groups.offset_groups.devices((next(iter(folders.values())) / "cells.spice").read_text())
+    members = groups.classify(cells)
+    names = [f"cm_{window}_{key}_{amplifier}_mv" for key in members for window in groups.WINDOWS
+             for amplifier in AMPLIFIERS]
+    samples = [need(folder_figures(folder), names, str(folder)) for folder in folders.values()]
+
+    # sigma per group, op-amp and window, widest first
+    sigmas = {}
+    means = {}
+    for key in members:
+        for amplifier in AMPLIFIERS:
+            for window in groups.WINDOWS:
+                mean, sigma, _ = statistics([sample[f"cm_{window}_{key}_{amplifier}_mv"] for sample in samples])
+                sigmas[key, amplifier, window] = sigma
+                means[key, amplifier, window] = mean
+    order = sorted(members, key=lambda key: -max(sigmas[key, amplifier, window] for amplifier in AMPLIFIERS
+                                                  for window in groups.WINDOWS))
+    rows = []
+    for key in order:
+        group, devices = members[key]
+        cells_named = sorted({cell for cell, _ in devices})
+        rows.append([f"`{key}`", group, "/".join(cells_named), len(devices)]
+                    + [f"{sigmas[key, amplifier, window]:.2f}" for amplifier in AMPLIFIERS
+                       for window in groups.WINDOWS])
+    squares = {(amplifier, window): math.sqrt(sum(sigmas[key, amplifier, window] ** 2 for key in members))
+               for amplifier in AMPLIFIERS for window in groups.WINDOWS}
+    rows.append(["", "quadrature sum", "", sum(len(devices) for _, devices in members.values())]
+                + [f"{squares[amplifier, window]:.2f}" for amplifier in AMPLIFIERS for window in groups.WINDOWS])
+    nominal = {amplifier: statistics([sample[f"cm_end_XMtail_{amplifier}_mv"] for sample in samples])[0]
+               for amplifier in AMPLIFIERS}
+    header = ["Group", "Devices", "Cell", "Count"] + [f"{amplifier.upper()} {window.replace('ns', ' ns')} (mV)"
+                                                       for amplifier in AMPLIFIERS for window in groups.WINDOWS]
+    body = "\n\n".join([
+        f"The whole filter (`benches/fixture.sp` around `rajah`) runs {groups.LAST_CYCLE + 1} clock cycles at "
+        f"{label} with both inputs at the 0.2 V common mode. Each op-amp's output common mode, (p + n)/2 - VDD/2, "
+        f"is sampled 100 ns after each of its on phases starts and 5 ns before it ends, and averaged over cycles "
+        f"{groups.FIRST_CYCLE} to {groups.LAST_CYCLE}. Each row gives one group its mismatch and sets `mm_ok=0` on "
+        f"every other device of the filter, the fixture's included. The op-amp groups are those of the offset-group "
+        f"run and hold the devices of all three op-amps. The bias cell is split by mirror, and its decoupling "
+        f"capacitors are left out because a capacitor to a rail cannot move a held level.",
+        "The table gives the sigma of each op-amp's common mode in mV over the samples, widest group first.",
+        table(header, rows),
+        f"The samples are seeds {seed_range(folders)} ({len(samples)} of them), so each sigma carries a sampling "
+        f"error of about {100 / math.sqrt(2 * (len(samples) - 1)):.0f}%. With the tail's mismatch alone, which "
+        f"moves no op-amp's common mode, the levels at the phase end are "
+        + ", ".join(f"{nominal[amplifier]:+.2f} mV ({amplifier.upper()})" for amplifier in AMPLIFIERS) + ".",
+        origin(command),
+    ])
+    return body
+
+
+# Coupling from cmfb to on
+
+def cm_coupling(rundir, corner, label, command):
+    from sweeps import cm_coupling as bench
+    from sweeps import cm_groups as groups
+    folder = point_folder(rundir, "cm_coupling", corner)
+    names = ([f"cm_{window}_{amplifier}_mv" for amplifier in AMPLIFIERS for window in groups.WINDOWS]
+             + [f"shift_{window}_{amplifier}_mv_per_ff" for amplifier in AMPLIFIERS for window in groups.WINDOWS])
+    values = need(folder_figures(folder), names, str(folder))
+    rows = [[amplifier.upper()] + [f"{values[f'cm_{window}_{amplifier}_mv']:+.2f}" for window in groups.WINDOWS]
+            + [f"{values[f'shift_{window}_{amplifier}_mv_per_ff']:+.3f}" for window in groups.WINDOWS]
+            for amplifier in AMPLIFIERS]
+    worst = max(abs(values[name]) for name in names if name.startswith("shift_"))
+    body = "\n\n".join([
+        f"A copy of the netlist, written into the run folder, adds a {bench.COUPLING_FF:g} fF wire capacitance "
+        f"(`cparasitic`) from `cmfb` to `on` inside every op-amp. The whole filter runs {groups.LAST_CYCLE + 1} "
+        f"clock cycles at {label} with both inputs at the 0.2 V common mode, once with each netlist. Each op-amp's "
+        f"output common mode is averaged over cycles {groups.FIRST_CYCLE} to {groups.LAST_CYCLE}, 100 ns after "
+        f"turn-on and 5 ns before the phase end. The shift is the difference of the two runs over the added "
+        f"capacitance, per fF of the wire model's nominal value.",
+        table(["Op-amp", "Level at 100 ns (mV)", "Level at the end (mV)", "Shift at 100 ns (mV/fF)",
+               "Shift at the end (mV/fF)"], rows),
+        f"The largest shift is {worst:.2f} mV/fF.",
+        origin(command),
+    ])
+    return body
+
+
 # Loop under mismatch
 
 def signed_dc_gains(folder, bench):

@@ -8,7 +8,7 @@ import pytest
 
 from measure import offset_drift, trimbench, wave
 from measure.wave import MeasureError
-from sweeps import plan, records
+from sweeps import cm_coupling, cm_groups, plan, records
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.1
@@ -336,3 +336,149 @@ def test_settle_codes_with_identical_figures_fail(tmp_path):
         points.append(("slow_cold", name, "ss", code))
     with pytest.raises(MeasureError, match="no effect"):
         records.settle_codes(tmp_path, points, "make")
+
+
+# Common mode by device group
+FULL_BIAS = (".subckt bias iref vbt vbt1 vbp vbn vcmi itrim vdd vss\n"
+             + "".join(f"{name} a b c d sg13_lv_nmos w=1u l=1u\n"
+                       for name in ("XMn0", "XMn1", "XMpt", "XMn2", "XMpt1", "XMn3", "XMpp", "XMn4", "XMu",
+                                    "XMpc", "XMpo", "XMlso", "XMldo", "XMlxo", "XMpr", "XMdr", "XMkr", "XMswr",
+                                    "XMhu", "XMat"))
+             + "XRc vcmi vss vss rppd w=0.5u l=190u\nXCvbn vbn vss cap_cmim w=20u l=20u\n.ends bias\n")
+FULL_NETLIST = OPAMP + FULL_BIAS + DAC
+
+
+def test_bias_cell_splits_by_mirror():
+    found = cm_groups.classify(groups.devices(FULL_NETLIST))
+    assert found["bias_vbt1_mirror"][1] == {("bias", "XMn2"), ("bias", "XMpt1")}
+    assert found["bias_vbt_mirror"][1] == {("bias", "XMn1"), ("bias", "XMpt")}
+    assert found["XMk"][1] == {("so_opamp", "XMkp")}
+    assert found["Xtrim"][1] == {("trim_dac", "XU0")}
+    assert not any(("bias", "XCvbn") in members for _, members in found.values())
+
+
+def test_bias_device_in_no_group_fails():
+    with pytest.raises(MeasureError, match="XQstray"):
+        cm_groups.classify(groups.devices(FULL_NETLIST.replace("XMat a", "XQstray a")))
+
+
+def test_bias_group_without_device_fails():
+    with pytest.raises(MeasureError, match="vbp mirror"):
+        cm_groups.classify(groups.devices(FULL_NETLIST.replace("XMn3 a", "XMn0b a").replace("XMpp a", "XMn0c a")))
+
+
+def two_level_record(path, early, late):
+    """Write a run whose op-amps sit at VDD/2 + early for 300 ns after turn-on and at VDD/2 + late after."""
+    t = np.arange(0, 9.4e-6, 1e-9)
+    ph1 = square(t, 6, 500)
+    ph2 = square(t, 506, 996)
+    columns = {"time": t, "v(xdut.ph1)": ph1, "v(xdut.ph2)": ph2}
+    for amplifier, phase, start in (("so1", ph1, 6), ("so2", ph2, 506), ("so3", ph2, 506)):
+        into = ((t - 1e-6) % 1e-6) * 1e9 - start
+        level = np.where(into < 300, early[amplifier], late[amplifier])
+        common = np.where(phase > 0.99 * VDD, VDD / 2 + level, VDD)
+        index = records.AMPLIFIERS.index(amplifier)
+        columns[["v(xdut.out1p)", "v(xdut.out2p)", "v(outp)"][index]] = common + 0.02
+        columns[["v(xdut.out1n)", "v(xdut.out2n)", "v(outn)"][index]] = common - 0.02
+    wave.write(path, columns)
+
+
+def test_cm_groups_reads_both_windows(tmp_path):
+    path = tmp_path / "cm_groups.txt"
+    two_level_record(path, {"so1": 0.020, "so2": -0.010, "so3": 0.0}, {"so1": 0.002, "so2": 0.005, "so3": -0.004})
+    levels = cm_groups.measure(wave.read(path, cm_groups.COLUMNS), VDD)
+    assert levels["so1", "100ns"] == pytest.approx(20.0, abs=0.05)
+    assert levels["so1", "end"] == pytest.approx(2.0, abs=0.05)
+    assert levels["so2", "100ns"] == pytest.approx(-10.0, abs=0.05)
+    assert levels["so2", "end"] == pytest.approx(5.0, abs=0.05)
+    assert levels["so3", "end"] == pytest.approx(-4.0, abs=0.05)
+
+
+def test_cm_groups_short_run_fails(tmp_path):
+    path = tmp_path / "cm_groups.txt"
+    two_level_record(path, {"so1": 0.0, "so2": 0.0, "so3": 0.0}, {"so1": 0.0, "so2": 0.0, "so3": 0.0})
+    data = wave.read(path, cm_groups.COLUMNS)
+    short = {name: values[data["time"] < 6.5e-6] for name, values in data.items()}
+    with pytest.raises(MeasureError):
+        cm_groups.measure(short, VDD)
+
+
+def cm_group_figures(shift, wide, narrow):
+    """Return a command log where group wide moves SO1 by shift mV and group narrow every op-amp by a quarter."""
+    lines = []
+    for key in cm_groups.classify(groups.devices(FULL_NETLIST)):
+        for window in cm_groups.WINDOWS:
+            for amplifier in records.AMPLIFIERS:
+                value = 1.0
+                if key == wide and amplifier == "so1":
+                    value += shift
+                if key == narrow:
+                    value -= 0.25 * shift
+                lines.append(f"cm_{window}_{key}_{amplifier}_mv = {value}")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("wide, narrow", [("XMk", "bias_vbt1_mirror"), ("bias_vbt1_mirror", "XMk")])
+def test_cm_groups_record_ranks_the_widest_first(tmp_path, wide, narrow):
+    for seed, shift in ((450001, 4.0), (450002, -4.0)):
+        folder = tmp_path / "spec" / "cm_groups" / f"slow_cold_sample_{seed}"
+        write_log(folder, "command.log", cm_group_figures(shift, wide, narrow))
+        (folder / "cells.spice").write_text(FULL_NETLIST)
+    text = records.cm_groups(tmp_path, "slow_cold", "ss, 0.95 V, 0 C", "make cm-groups")
+    rows = [line for line in text.splitlines() if line.startswith("| `")]
+    assert rows[0].startswith(f"| `{wide}` |")
+    assert rows[0].endswith("| 5.66 | 5.66 | 0.00 | 0.00 | 0.00 | 0.00 |")
+    assert rows[1].startswith(f"| `{narrow}` |")
+    assert rows[1].endswith("| 1.41 | 1.41 | 1.41 | 1.41 | 1.41 | 1.41 |")
+    assert "seeds 450001 to 450002 (2 of them)" in text
+
+
+def test_cm_groups_record_needs_every_figure(tmp_path):
+    folder = tmp_path / "spec" / "cm_groups" / "slow_cold_sample_450001"
+    write_log(folder, "command.log", cm_group_figures(4.0, "XMk", "XMpair").replace("cm_end_XMk_so3_mv", "cm_end_XMk_so3"))
+    (folder / "cells.spice").write_text(FULL_NETLIST)
+    with pytest.raises(MeasureError, match="cm_end_XMk_so3_mv"):
+        records.cm_groups(tmp_path, "slow_cold", "ss", "make cm-groups")
+
+
+# Coupling from cmfb to on
+
+def test_coupling_goes_inside_the_op_amp_only():
+    text = cm_coupling.coupled(OPAMP + BIAS + "XMcmfb cmfb on x y sg13_lv_nmos\n", 5)
+    lines = text.splitlines()
+    added = lines.index("XWcouple cmfb on cparasitic c=5f")
+    assert lines[added + 1] == ".ends so_opamp"
+    assert text.count("XWcouple") == 1
+
+
+def test_coupling_needs_one_op_amp_with_cmfb():
+    with pytest.raises(MeasureError, match="cmfb"):
+        cm_coupling.coupled(OPAMP.replace("cmfb", "gate"))
+    with pytest.raises(MeasureError, match="2 definitions"):
+        cm_coupling.coupled(OPAMP + OPAMP)
+    with pytest.raises(MeasureError, match="no .ends"):
+        cm_coupling.coupled(OPAMP.replace(".ends so_opamp", ""))
+
+
+def test_coupling_shift_per_ff_keeps_its_sign():
+    base = {("so1", "end"): 1.0, ("so2", "end"): -2.0}
+    loaded = {("so1", "end"): -19.0, ("so2", "end"): 8.0}
+    assert cm_coupling.shifts(base, loaded, 10) == {("so1", "end"): -2.0, ("so2", "end"): 1.0}
+    with pytest.raises(MeasureError):
+        cm_coupling.shifts(base, {("so1", "end"): 0.0}, 10)
+    with pytest.raises(MeasureError):
+        cm_coupling.shifts(base, loaded, 0)
+
+
+def test_coupling_record_takes_the_largest_shift_in_either_order(tmp_path):
+    for first, second in ((-2.5, 1.0), (1.0, -2.5)):
+        folder = tmp_path / "spec" / "cm_coupling" / "fast_hot_temp_70.0_vdd_1.3"
+        values = {"so1": first, "so2": second, "so3": 0.5}
+        text = "".join(f"cm_{window}_{amplifier}_mv = 1\nshift_{window}_{amplifier}_mv_per_ff = {values[amplifier]}\n"
+                       for amplifier in records.AMPLIFIERS for window in cm_groups.WINDOWS)
+        write_log(folder, "command.log", text)
+        record = records.cm_coupling(tmp_path, "fast_hot_temp_70.0_vdd_1.3", "ff, 1.3 V, 70 C", "make cm-coupling")
+        assert "The largest shift is 2.50 mV/fF." in record
+    (folder / "command.log").write_text(text.replace("shift_end_so3_mv_per_ff = 0.5\n", ""))
+    with pytest.raises(MeasureError, match="shift_end_so3_mv_per_ff"):
+        records.cm_coupling(tmp_path, "fast_hot_temp_70.0_vdd_1.3", "ff", "make")
