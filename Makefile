@@ -50,7 +50,9 @@ SEED_CM_GROUPS := 45
 CAP_DRIFT_SEEDS ?= 1 2 3 4 5 6 7 8 9 10 11 12
 
 OFFSET_GROUP_SAMPLES ?= 20
-CM_SAMPLES ?= 10
+# settle and startup, about 460 s of CPU a seed at each point
+CM_SAMPLES ?= 20
+CM_CORNERS ?= slow_cold fast_hot
 LOOP_PILOT_SAMPLES ?= 20
 LOOP_SAMPLES ?= 200
 # 20 filter transients of 8 cycles a sample, about 10 minutes of one core at ss, 0.95 V, 0 C, so 6 samples
@@ -80,13 +82,15 @@ cm-coupling:
 	$(CM_COUPLING_RUN)
 	$(PYTHON) -m sweeps.plan cm-coupling $(SWEEP_OUT)/cm-coupling --command '$(strip $(CM_COUPLING_RUN))'
 
-CM_RUN = for corner in slow_cold fast_hot; do signoff sim $(SWEEPS) cm_end --corner $$corner \
-	--samples $(CM_SAMPLES) --seed $(SEED_CM_MISMATCH) -j $(SIM_JOBS) --out $(SWEEP_OUT)/cm-mismatch/$$corner \
-	$(MISSES_ALLOWED); done
+CM_RUN = for corner in $(CM_CORNERS); do for bench in settle startup; do signoff sim $(SWEEPS) $$bench \
+	--corner $$corner --samples $(CM_SAMPLES) --seed $(SEED_CM_MISMATCH) -j $(SIM_JOBS) \
+	--out $(SWEEP_OUT)/cm-mismatch/$$corner $(MISSES_ALLOWED); done; done
 
+# A pilot runs fewer seeds at one point, for example make cm-mismatch CM_SAMPLES=4 CM_CORNERS=slow_cold.
 cm-mismatch:
 	$(CM_RUN)
-	$(PYTHON) -m sweeps.plan cm-mismatch $(SWEEP_OUT)/cm-mismatch --command '$(strip $(CM_RUN))'
+	$(PYTHON) -m sweeps.plan cm-mismatch $(SWEEP_OUT)/cm-mismatch --corners $(CM_CORNERS) \
+		--command '$(strip $(CM_RUN))'
 
 LOOP_PILOT_RUN = for corner in tt slow_cold fast_cold fast_hot_low; do signoff sim $(SWEEPS) loop --corner $$corner \
 	--samples $(LOOP_PILOT_SAMPLES) --seed $(SEED_LOOP_PILOT) -j $(SIM_JOBS) --out $(SWEEP_OUT)/loop-pilot/$$corner \

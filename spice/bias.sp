@@ -8,17 +8,21 @@
 * reference diode, 1 uA in
 XMn0 iref iref vss vss sg13_lv_nmos w=4u l=4u ng=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* vbt, 0.5 uA in one finger of the op-amp tail
-XMn1 vbt iref vss vss sg13_lv_nmos w=2u l=4u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMpt vbt vbt vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* vbt, 1 uA in two fingers of the op-amp tail
+* Two fingers halve the current spread between SO1's tail and the first-stage replica, which sets SO1's
+* output common mode.
+XMn1 vbt iref vss vss sg13_lv_nmos w=4u l=4u ng=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMpt vbt vbt vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* vbt1, 0.375 uA in one tail finger; SO1's tail then gives 3 uA and the trim DAC's 63 units of iref/64 the rest
-XMn2 vbt1 iref vss vss sg13_lv_nmos w=1.5u l=4u ng=3 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMpt1 vbt1 vbt1 vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* vbt1, 0.75 uA in two tail fingers; SO1's tail then gives 3 uA and the trim DAC's 63 units of iref/64 the rest
+XMn2 vbt1 iref vss vss sg13_lv_nmos w=3u l=4u ng=6 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMpt1 vbt1 vbt1 vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* vbp, 1.75 uA in one finger of the output source
-XMn3 vbp iref vss vss sg13_lv_nmos w=7u l=4u ng=14 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XMpp vbp vbp vdd vdd sg13_lv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* vbp, 5.25 uA in three fingers of the output source
+* Every switching edge kicks vbp through the sources' gate-drain capacitance, and the common mode follows
+* vbp until it recovers. Three fingers in place of one cut that recovery from about 120 ns to about 40 ns.
+XMn3 vbp iref vss vss sg13_lv_nmos w=21u l=4u ng=42 as=7.14p ad=7.14p ps=42.68u pd=42.68u
+XMpp vbp vbp vdd vdd sg13_lv_pmos w=15u l=1u ng=3 as=5.1p ad=5.1p ps=30.68u pd=30.68u
 
 * itrim, 0.25 uA in 16 DAC units, 15.6 nA each
 XMn4 itrim iref vss vss sg13_lv_nmos w=1u l=4u ng=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -40,7 +44,7 @@ XMlxo dr dr vss vss sg13_lv_nmos w=2.7u l=8u as=0.92p ad=0.92p ps=6.08u pd=6.08u
 * would then put the outputs about 0.2 V low.
 XMpr rx vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMdr rx o1r csr vss sg13_lv_nmos w=1.1u l=1u ng=2 as=0.37p ad=0.37p ps=2.88u pd=2.88u
-XMkr rx vbn csr vss sg13_lv_nmos w=1.5u l=1u ng=2 as=0.51p ad=0.51p ps=4.02u pd=4.02u
+XMkr rx vbn csr vss sg13_lv_nmos w=3u l=1u ng=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMswr csr vdd vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
 * VDD/2 from two equal pMOS diodes, each with its well on its own source

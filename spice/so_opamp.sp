@@ -66,8 +66,9 @@ XMdrp outp o1p csp vss sg13_lv_nmos w=4.4u l=1u ng=8 as=1.5p ad=1.5p ps=10.48u p
 XMdrn outn o1n csn vss sg13_lv_nmos w=4.4u l=1u ng=8 as=1.5p ad=1.5p ps=10.48u pd=10.48u
 
 * common-mode sinks, eight fingers against the replica's two
-XMkp outp cmfb csp vss sg13_lv_nmos w=6u l=1u ng=8 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMkn outn cmfb csn vss sg13_lv_nmos w=6u l=1u ng=8 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* The replica's sink sets the held level of all three op-amps, so its fingers are 1.5 um wide for matching.
+XMkp outp cmfb csp vss sg13_lv_nmos w=12u l=1u ng=8 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMkn outn cmfb csn vss sg13_lv_nmos w=12u l=1u ng=8 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * source switches; off, the outputs rail to VDD
 XMswp csp on vss vss sg13_lv_nmos w=10u l=0.13u ng=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -97,16 +98,26 @@ XCcn7 mzn outn cap_cmim w=7u l=7u
 XCcn8 mzn outn cap_cmim w=7u l=7u
 
 * common-mode feedback: sense Cs from each output, level shift Cls = Cs from on
-* Cls VDD / 2Cs moves the output common mode down by VDD/2 at turn-on.
+* Cls VDD / 2Cs moves the output common mode down by VDD/2 at turn-on. Five units a side keep a fF of
+* coupling from cmfb to a clock line under 2 mV of common mode at 1.3 V.
 XCsp0 cmfb outp cap_cmim w=7u l=7u
 XCsp1 cmfb outp cap_cmim w=7u l=7u
+XCsp2 cmfb outp cap_cmim w=7u l=7u
+XCsp3 cmfb outp cap_cmim w=7u l=7u
+XCsp4 cmfb outp cap_cmim w=7u l=7u
 XCsn0 cmfb outn cap_cmim w=7u l=7u
 XCsn1 cmfb outn cap_cmim w=7u l=7u
+XCsn2 cmfb outn cap_cmim w=7u l=7u
+XCsn3 cmfb outn cap_cmim w=7u l=7u
+XCsn4 cmfb outn cap_cmim w=7u l=7u
 XCls0 cmfb on cap_cmim w=7u l=7u
 XCls1 cmfb on cap_cmim w=7u l=7u
-* The sinks' gate-drain capacitance adds to Cs, so Cls gets about 10 fF more, which centres the output
-* common mode at the phase ends within about 10 mV of VDD/2 over the 12 points (settle bench).
-XCls2 cmfb on cap_cmim w=2.6u l=2.6u
+XCls2 cmfb on cap_cmim w=7u l=7u
+XCls3 cmfb on cap_cmim w=7u l=7u
+XCls4 cmfb on cap_cmim w=7u l=7u
+* The sinks' gate-drain capacitance adds to Cs, so Cls gets a fifth of a unit more, half its width and 0.4 of
+* its length, which centres the output common mode at the phase ends within a few mV (schematic).
+XCls5 cmfb on cap_cmim w=3.5u l=2.8u
 
 * hold cmfb at vbn while off; sized for its small overdrive at ss, 0 C, 0.95 V
 XMhold cmfb hold vbn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

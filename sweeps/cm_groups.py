@@ -41,12 +41,24 @@ BIAS_GROUPS = {
     "XC": None,
 }
 BIAS = "bias"
+
+# the offset run's switch group, split by the job each switch does
+SWITCH_GROUP = "XM"
+SWITCH_GROUPS = {
+    "XMhold": "hold switch",
+    "XMsw": "source switches",
+    "XMls": "load switches",
+    "XMt": "tail and trim switches",
+    "XMd": "turn-on delay",
+    "XMg": "turn-on delay",
+}
+NOMINAL = "none"
 DAC_GROUP = "trim DAC"
 TOP = "rajah"
 
 CLOCK_START = 1e-6
-FIRST_CYCLE = 4
-LAST_CYCLE = 6
+FIRST_CYCLE = 7
+LAST_CYCLE = 9
 STOP = CLOCK_START + (LAST_CYCLE + 1.2) * phases.PERIOD
 COLUMNS = ["v(xdut.ph1)", "v(xdut.ph2)", "v(xdut.out1p)", "v(xdut.out1n)", "v(xdut.out2p)", "v(xdut.out2n)",
            "v(outp)", "v(outn)"]
@@ -71,12 +83,22 @@ def slug(label):
 
 
 def classify(cells):
-    """Return {key: (label, set of (cell, instance))} for the op-amp, bias and DAC groups.
+    """Return {key: (label, set of (cell, instance))} for the op-amp, bias and DAC groups and the nominal run.
 
     A bias device in no group, a group without devices or a missing cell fails.
     """
     found = offset_groups.classify(cells)
-    groups = {prefix: (label, found[prefix]) for prefix, label in offset_groups.GROUPS.items()}
+    groups = {prefix: (label, found[prefix]) for prefix, label in offset_groups.GROUPS.items()
+              if prefix != SWITCH_GROUP}
+
+    # split the switches by job; what no prefix claims stays in the offset run's group
+    switches = {}
+    for cell, name in found[SWITCH_GROUP]:
+        matches = [prefix for prefix in SWITCH_GROUPS if name.startswith(prefix)]
+        label = SWITCH_GROUPS[max(matches, key=len)] if matches else offset_groups.GROUPS[SWITCH_GROUP]
+        switches.setdefault(label, set()).add((cell, name))
+    for label, members in switches.items():
+        groups[f"XM_{slug(label)}"] = (label, members)
 
     # split the bias cell by mirror
     by_label = {}
@@ -96,6 +118,7 @@ def classify(cells):
         groups[f"bias_{slug(label)}"] = (label, members)
 
     groups["Xtrim"] = (DAC_GROUP, found["Xtrim"])
+    groups[NOMINAL] = ("no device", set())
     return groups
 
 

@@ -147,7 +147,10 @@ def write(arguments):
         records.write_section(arguments.doc or COMMON_MODE_DOC, COMMON_MODE_TITLE, "Coupling from cmfb to on",
                                body, COMMON_MODE_INTRO)
     elif target == "cm-mismatch":
-        corners = [(corner, LABELS[corner]) for corner in CM_CORNERS]
+        unknown = [corner for corner in arguments.corners if corner not in CM_CORNERS]
+        if unknown or not arguments.corners:
+            raise records.MeasureError(f"cm-mismatch runs at {', '.join(CM_CORNERS)}, not {' '.join(unknown)}")
+        corners = [(corner, LABELS[corner]) for corner in arguments.corners]
         body = records.cm_mismatch(arguments.rundir, corners, arguments.command)
         records.write_section(arguments.doc or MISMATCH_DOC, MISMATCH_TITLE, "Common mode under mismatch", body,
                                MISMATCH_INTRO, MISMATCH_SECTIONS)
@@ -185,6 +188,7 @@ def main(argv=None):
     parser.add_argument("--doc", type=Path)
     parser.add_argument("--pilot", type=Path)
     parser.add_argument("--seconds", type=float)
+    parser.add_argument("--corners", nargs="+", default=list(CM_CORNERS))
     arguments = parser.parse_args(argv)
     if arguments.target != "loop-point" and not arguments.command:
         parser.error("--command is required")

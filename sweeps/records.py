@@ -213,23 +213,53 @@ def offset_groups(rundir, corner, command):
 # Common mode under mismatch
 
 def cm_mismatch(rundir, corners, command):
+    """Record settle's and startup's common mode over the seeds at each corner; every corner must have run."""
     rows = []
     seeds = set()
+    draws = []
+    misses = total = 0
     for corner, label in corners:
-        folders = sample_folders(Path(rundir) / corner, "cm_end", corner)
-        seeds |= set(folders)
-        names = [f"cm_end_{amplifier}_mv" for amplifier in AMPLIFIERS]
-        samples = [need(folder_figures(folder), names, str(folder)) for folder in folders.values()]
+        settles = sample_folders(Path(rundir) / corner, "settle", corner)
+        startups = sample_folders(Path(rundir) / corner, "startup", corner)
+        if set(settles) != set(startups):
+            raise MeasureError(f"{corner}: settle and startup ran different seeds")
+        seeds |= set(settles)
+        settle_names = [f"cm_error_{amplifier}_mv" for amplifier in AMPLIFIERS] + [
+            f"cm_end_{amplifier}_mv" for amplifier in AMPLIFIERS] + ["settle_ns"]
+        startup_names = [f"cm_error_{amplifier}_mv" for amplifier in AMPLIFIERS]
+        settle = {seed: need(folder_figures(folder), settle_names, str(folder)) for seed, folder in settles.items()}
+        startup = {seed: need(folder_figures(folder), startup_names, str(folder))
+                   for seed, folder in startups.items()}
+
+        # one row per op-amp
         for amplifier in AMPLIFIERS:
-            mean, sigma, worst = statistics([sample[f"cm_end_{amplifier}_mv"] for sample in samples])
-            rows.append([amplifier.upper(), label, len(samples), f"{mean:+.2f}", f"{sigma:.2f}", f"{worst:+.2f}"])
+            errors = [settle[seed][f"cm_error_{amplifier}_mv"] for seed in settle]
+            mean, sigma, worst = statistics(errors)
+            _, end_sigma, end_worst = statistics([settle[seed][f"cm_end_{amplifier}_mv"] for seed in settle])
+            start_worst = max(startup[seed][f"cm_error_{amplifier}_mv"] for seed in startup)
+            missed = sum(error > CM_LIMIT_MV for error in errors) + sum(
+                startup[seed][f"cm_error_{amplifier}_mv"] > CM_LIMIT_MV for seed in startup)
+            rows.append([amplifier.upper(), label, len(errors), f"{mean:.2f}", f"{sigma:.2f}", f"{worst:.2f}",
+                         f"{end_sigma:.2f}", f"{end_worst:+.2f}", f"{start_worst:.2f}", missed])
+
+        # every draw's worst op-amp, either bench
+        for seed in settle:
+            for bench, figures in (("settle", settle[seed]), ("startup", startup[seed])):
+                amplifier = max(AMPLIFIERS, key=lambda name: figures[f"cm_error_{name}_mv"])
+                draws.append((figures[f"cm_error_{amplifier}_mv"], seed, label, bench, amplifier))
+                misses += figures[f"cm_error_{amplifier}_mv"] > CM_LIMIT_MV
+                total += 1
+    value, seed, label, bench, amplifier = max(draws)
     body = "\n\n".join([
-        "The whole filter (`benches/fixture.sp` around `rajah`) runs 20 clock cycles with a 50 mV differential "
-        "5 kHz tone on the 0.2 V input common mode (`sweeps/cm_end.sp`). Each op-amp's output common mode, "
-        "(p + n)/2 - VDD/2, is sampled 5 ns before each of its on phases ends, from cycle 10 to 19, and averaged "
-        "over those ten phases. Every device carries its mismatch.",
-        table(["Op-amp", "Point", "Samples", "Mean (mV)", "Sigma (mV)", "Worst (mV)"], rows),
-        f"The samples are seeds {seed_range(seeds)}. Worst is the sample furthest from VDD/2.",
+        "The settle and startup benches (`benches/settle.sp`, `benches/startup.sp`, unchanged) run with every "
+        "device's mismatch. `cm_error` is the largest distance of an op-amp's output common mode from VDD/2 from "
+        "100 ns after each of its on phases starts to 5 ns before it ends, from cycle 10 on. `cm_end` is the "
+        "common mode 5 ns before each phase end, averaged over the phases, as the settle bench prints it.",
+        table(["Op-amp", "Point", "Samples", "Settle cm_error mean (mV)", "Sigma (mV)", "Worst (mV)",
+               "cm_end sigma (mV)", "cm_end worst (mV)", "Startup cm_error worst (mV)", "Runs over"], rows),
+        f"The specification's limit is {CM_LIMIT_MV} mV. The worst draw is seed {seed} at {label}, where "
+        f"{bench} read {value:.2f} mV on {amplifier.upper()}. {misses} of {total} runs went over the limit. "
+        f"The samples are seeds {seed_range(seeds)}.",
         origin(command),
     ])
     return body
@@ -245,47 +275,47 @@ def cm_groups(rundir, corner, label, command):
     names = [f"cm_{window}_{key}_{amplifier}_mv" for key in members for window in groups.WINDOWS
              for amplifier in AMPLIFIERS]
     samples = [need(folder_figures(folder), names, str(folder)) for folder in folders.values()]
+    if len(samples) < 2:
+        raise MeasureError("a spread needs at least two samples")
+    columns = [(amplifier, window) for amplifier in AMPLIFIERS for window in groups.WINDOWS]
 
-    # sigma per group, op-amp and window, widest first
-    sigmas = {}
-    means = {}
-    for key in members:
-        for amplifier in AMPLIFIERS:
-            for window in groups.WINDOWS:
-                mean, sigma, _ = statistics([sample[f"cm_{window}_{key}_{amplifier}_mv"] for sample in samples])
-                sigmas[key, amplifier, window] = sigma
-                means[key, amplifier, window] = mean
-    order = sorted(members, key=lambda key: -max(sigmas[key, amplifier, window] for amplifier in AMPLIFIERS
-                                                  for window in groups.WINDOWS))
+    # spread of each group about the same seed's run without mismatch, widest first
+    def figure(sample, key, column):
+        amplifier, window = column
+        return sample[f"cm_{window}_{key}_{amplifier}_mv"]
+
+    keys = [key for key in members if key != groups.NOMINAL]
+    spreads = {(key, column): math.sqrt(np.mean([(figure(sample, key, column) - figure(sample, groups.NOMINAL, column))
+                                                 ** 2 for sample in samples]))
+               for key in keys for column in columns}
+    order = sorted(keys, key=lambda key: -max(spreads[key, column] for column in columns))
     rows = []
     for key in order:
         group, devices = members[key]
-        cells_named = sorted({cell for cell, _ in devices})
-        rows.append([f"`{key}`", group, "/".join(cells_named), len(devices)]
-                    + [f"{sigmas[key, amplifier, window]:.2f}" for amplifier in AMPLIFIERS
-                       for window in groups.WINDOWS])
-    squares = {(amplifier, window): math.sqrt(sum(sigmas[key, amplifier, window] ** 2 for key in members))
-               for amplifier in AMPLIFIERS for window in groups.WINDOWS}
-    rows.append(["", "quadrature sum", "", sum(len(devices) for _, devices in members.values())]
-                + [f"{squares[amplifier, window]:.2f}" for amplifier in AMPLIFIERS for window in groups.WINDOWS])
-    nominal = {amplifier: statistics([sample[f"cm_end_XMtail_{amplifier}_mv"] for sample in samples])[0]
-               for amplifier in AMPLIFIERS}
+        rows.append([f"`{key}`", group, "/".join(sorted({cell for cell, _ in devices})), len(devices)]
+                    + [f"{spreads[key, column]:.2f}" for column in columns])
+    rows.append(["", "quadrature sum", "", sum(len(members[key][1]) for key in keys)]
+                + [f"{math.sqrt(sum(spreads[key, column] ** 2 for key in keys)):.2f}" for column in columns])
+    nominal = [f"{statistics([figure(sample, groups.NOMINAL, column) for sample in samples])[0]:+.2f}"
+               for column in columns]
     header = ["Group", "Devices", "Cell", "Count"] + [f"{amplifier.upper()} {window.replace('ns', ' ns')} (mV)"
-                                                       for amplifier in AMPLIFIERS for window in groups.WINDOWS]
+                                                       for amplifier, window in columns]
     body = "\n\n".join([
         f"The whole filter (`benches/fixture.sp` around `rajah`) runs {groups.LAST_CYCLE + 1} clock cycles at "
         f"{label} with both inputs at the 0.2 V common mode. Each op-amp's output common mode, (p + n)/2 - VDD/2, "
         f"is sampled 100 ns after each of its on phases starts and 5 ns before it ends, and averaged over cycles "
         f"{groups.FIRST_CYCLE} to {groups.LAST_CYCLE}. Each row gives one group its mismatch and sets `mm_ok=0` on "
         f"every other device of the filter, the fixture's included. The op-amp groups are those of the offset-group "
-        f"run and hold the devices of all three op-amps. The bias cell is split by mirror, and its decoupling "
-        f"capacitors are left out because a capacitor to a rail cannot move a held level.",
-        "The table gives the sigma of each op-amp's common mode in mV over the samples, widest group first.",
+        f"run, with the switches split by their job, and hold the devices of all three op-amps. The bias cell is "
+        f"split by mirror, and its decoupling capacitors are left out because a capacitor to a rail cannot move a "
+        f"held level.",
+        "Each figure is the RMS distance in mV of a group's run from the same seed's run without mismatch, over "
+        "the samples, widest group first. It estimates the group's sigma with as many degrees of freedom as "
+        "samples.",
         table(header, rows),
-        f"The samples are seeds {seed_range(folders)} ({len(samples)} of them), so each sigma carries a sampling "
-        f"error of about {100 / math.sqrt(2 * (len(samples) - 1)):.0f}%. With the tail's mismatch alone, which "
-        f"moves no op-amp's common mode, the levels at the phase end are "
-        + ", ".join(f"{nominal[amplifier]:+.2f} mV ({amplifier.upper()})" for amplifier in AMPLIFIERS) + ".",
+        table(["Run"] + header[4:], [["without mismatch"] + nominal]),
+        f"The samples are seeds {seed_range(folders)} ({len(samples)} of them), so each figure carries a sampling "
+        f"error of about {100 / math.sqrt(2 * len(samples)):.0f}%.",
         origin(command),
     ])
     return body

@@ -22,7 +22,6 @@ def load(name, path):
 
 
 groups = load("offset_groups", "sweeps/offset_groups.py")
-cm_post = load("cm_end_post", "sweeps/cm_end.py")
 
 OPAMP = """.subckt so_opamp inp inn outp outn on onb hold trp trn vbt vbp vbn vdd vss
 XMtail tail vbt vdd vdd sg13_lv_pmos w=32u l=2u ng=16
@@ -210,7 +209,7 @@ def test_pilot_picks_the_widest_spread_in_either_order(monkeypatch):
     assert records.choose_point(Path("x"), ["slow_cold", "tt"])[0] == "tt"
 
 
-# Common mode at the phase ends
+# Clock phases
 
 def square(t, high_from, high_to):
     """Return a phase that is high from high_from to high_to ns into each 1 us cycle, with 2 ns edges."""
@@ -219,41 +218,6 @@ def square(t, high_from, high_to):
     fall = np.clip((high_to - phase) / 2, 0, 1)
     level = np.minimum(rise, fall) * VDD
     return np.where(t >= 1e-6, level, 0.0)
-
-
-def cm_record(path, levels):
-    """Write a run whose op-amps sit at VDD/2 + level in their on phases and at VDD off."""
-    t = np.arange(0, 21.6e-6, 1e-9)
-    ph1 = square(t, 6, 500)
-    ph2 = square(t, 506, 996)
-    columns = {"time": t, "v(xdut.ph1)": ph1, "v(xdut.ph2)": ph2}
-    for amplifier, phase in (("so1", ph1), ("so2", ph2), ("so3", ph2)):
-        common = np.where(phase > 0.99 * VDD, VDD / 2 + levels[amplifier], VDD)
-        names = records.AMPLIFIERS.index(amplifier)
-        positive, negative = (["v(xdut.out1p)", "v(xdut.out2p)", "v(outp)"][names],
-                              ["v(xdut.out1n)", "v(xdut.out2n)", "v(outn)"][names])
-        columns[positive] = common + 0.01
-        columns[negative] = common - 0.01
-    wave.write(path, columns)
-
-
-def test_cm_end_of_a_known_run(tmp_path):
-    path = tmp_path / "cm_end.txt"
-    cm_record(path, {"so1": 0.012, "so2": -0.004, "so3": 0.0})
-    data = wave.read(path, cm_post.COLUMNS)
-    levels = cm_post.measure(data, VDD)
-    assert levels["so1"] == pytest.approx(12.0, abs=0.05)
-    assert levels["so2"] == pytest.approx(-4.0, abs=0.05)
-    assert levels["so3"] == pytest.approx(0.0, abs=0.05)
-
-
-def test_cm_end_of_a_short_run_fails(tmp_path):
-    path = tmp_path / "cm_end.txt"
-    cm_record(path, {"so1": 0.0, "so2": 0.0, "so3": 0.0})
-    data = wave.read(path, cm_post.COLUMNS)
-    short = {name: values[data["time"] < 15e-6] for name, values in data.items()}
-    with pytest.raises(MeasureError):
-        cm_post.measure(short, VDD)
 
 
 # Records from run folders
@@ -369,7 +333,7 @@ def test_bias_group_without_device_fails():
 
 def two_level_record(path, early, late):
     """Write a run whose op-amps sit at VDD/2 + early for 300 ns after turn-on and at VDD/2 + late after."""
-    t = np.arange(0, 9.4e-6, 1e-9)
+    t = np.arange(0, 11.4e-6, 1e-9)
     ph1 = square(t, 6, 500)
     ph2 = square(t, 506, 996)
     columns = {"time": t, "v(xdut.ph1)": ph1, "v(xdut.ph2)": ph2}
@@ -398,7 +362,7 @@ def test_cm_groups_short_run_fails(tmp_path):
     path = tmp_path / "cm_groups.txt"
     two_level_record(path, {"so1": 0.0, "so2": 0.0, "so3": 0.0}, {"so1": 0.0, "so2": 0.0, "so3": 0.0})
     data = wave.read(path, cm_groups.COLUMNS)
-    short = {name: values[data["time"] < 6.5e-6] for name, values in data.items()}
+    short = {name: values[data["time"] < 9.5e-6] for name, values in data.items()}
     with pytest.raises(MeasureError):
         cm_groups.measure(short, VDD)
 
@@ -420,17 +384,25 @@ def cm_group_figures(shift, wide, narrow):
 
 @pytest.mark.parametrize("wide, narrow", [("XMk", "bias_vbt1_mirror"), ("bias_vbt1_mirror", "XMk")])
 def test_cm_groups_record_ranks_the_widest_first(tmp_path, wide, narrow):
-    for seed, shift in ((450001, 4.0), (450002, -4.0)):
+    for seed, shift in ((450001, 4.0), (450002, 2.0)):
         folder = tmp_path / "spec" / "cm_groups" / f"slow_cold_sample_{seed}"
         write_log(folder, "command.log", cm_group_figures(shift, wide, narrow))
         (folder / "cells.spice").write_text(FULL_NETLIST)
     text = records.cm_groups(tmp_path, "slow_cold", "ss, 0.95 V, 0 C", "make cm-groups")
     rows = [line for line in text.splitlines() if line.startswith("| `")]
     assert rows[0].startswith(f"| `{wide}` |")
-    assert rows[0].endswith("| 5.66 | 5.66 | 0.00 | 0.00 | 0.00 | 0.00 |")
+    assert rows[0].endswith("| 3.16 | 3.16 | 0.00 | 0.00 | 0.00 | 0.00 |")
     assert rows[1].startswith(f"| `{narrow}` |")
-    assert rows[1].endswith("| 1.41 | 1.41 | 1.41 | 1.41 | 1.41 | 1.41 |")
+    assert rows[1].endswith("| 0.79 | 0.79 | 0.79 | 0.79 | 0.79 | 0.79 |")
+    assert "| without mismatch | +1.00 | +1.00 |" in text
     assert "seeds 450001 to 450002 (2 of them)" in text
+
+
+def test_switches_split_by_job():
+    found = cm_groups.classify(groups.devices(FULL_NETLIST.replace("XMton", "XMhold")))
+    assert found["XM_hold_switch"][1] == {("so_opamp", "XMhold")}
+    assert "XM" not in found
+    assert found["none"][1] == set()
 
 
 def test_cm_groups_record_needs_every_figure(tmp_path):
@@ -482,3 +454,46 @@ def test_coupling_record_takes_the_largest_shift_in_either_order(tmp_path):
     (folder / "command.log").write_text(text.replace("shift_end_so3_mv_per_ff = 0.5\n", ""))
     with pytest.raises(MeasureError, match="shift_end_so3_mv_per_ff"):
         records.cm_coupling(tmp_path, "fast_hot_temp_70.0_vdd_1.3", "ff", "make")
+
+
+# Common mode under mismatch
+
+def cm_mismatch_run(rundir, settle_errors, startup_errors):
+    """Write settle and startup logs of two seeds at slow_cold; errors are {seed: SO2's figure}."""
+    for seed in settle_errors:
+        settle = "".join(f"cm_error_{amplifier}_mv = {settle_errors[seed] if amplifier == 'so2' else 5.0}\n"
+                         f"cm_end_{amplifier}_mv = {2 * (seed % 10) - 3.5}\n" for amplifier in records.AMPLIFIERS)
+        write_log(rundir / "slow_cold" / "spec" / "settle" / f"slow_cold_sample_{seed}", "post.log",
+                  settle + "settle_ns = 300\n")
+        startup = "".join(f"cm_error_{amplifier}_mv = {startup_errors[seed] if amplifier == 'so3' else 4.0}\n"
+                          for amplifier in records.AMPLIFIERS)
+        write_log(rundir / "slow_cold" / "spec" / "startup" / f"slow_cold_sample_{seed}", "post.log", startup)
+
+
+@pytest.mark.parametrize("first, second", [(12.0, 31.5), (31.5, 12.0)])
+def test_cm_mismatch_names_the_worst_draw(tmp_path, first, second):
+    cm_mismatch_run(tmp_path, {420001: first, 420002: second}, {420001: 8.0, 420002: 6.0})
+    text = records.cm_mismatch(tmp_path, [("slow_cold", "ss, 0.95 V, 0 C")], "make cm-mismatch")
+    seed = 420001 if first > second else 420002
+    assert f"The worst draw is seed {seed} at ss, 0.95 V, 0 C, where settle read 31.50 mV on SO2." in text
+    assert "1 of 4 runs went over the limit." in text
+    assert "| SO2 | ss, 0.95 V, 0 C | 2 | 21.75 | 13.79 | 31.50 | 1.41 | -1.50 | 4.00 | 1 |" in text
+    assert "| SO3 | ss, 0.95 V, 0 C | 2 | 5.00 | 0.00 | 5.00 | 1.41 | -1.50 | 8.00 | 0 |" in text
+
+
+def test_cm_mismatch_needs_both_benches_and_every_figure(tmp_path):
+    cm_mismatch_run(tmp_path, {420001: 10.0, 420002: 11.0}, {420001: 8.0, 420002: 6.0})
+    with pytest.raises(MeasureError, match="fast_hot"):
+        records.cm_mismatch(tmp_path, [("slow_cold", "ss"), ("fast_hot", "ff")], "make")
+    folder = tmp_path / "slow_cold" / "spec" / "startup" / "slow_cold_sample_420002"
+    (folder / "post.log").write_text((folder / "post.log").read_text().replace("cm_error_so3_mv", "cm_err_so3"))
+    with pytest.raises(MeasureError, match="cm_error_so3_mv"):
+        records.cm_mismatch(tmp_path, [("slow_cold", "ss")], "make")
+    (folder / "post.log").unlink()
+    folder.rmdir()
+    with pytest.raises(MeasureError, match="different seeds"):
+        records.cm_mismatch(tmp_path, [("slow_cold", "ss")], "make")
+
+
+def test_cm_mismatch_refuses_an_unknown_corner(tmp_path):
+    assert plan.main(["cm-mismatch", str(tmp_path), "--corners", "tt", "--command", "make"]) == 1
