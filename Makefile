@@ -52,12 +52,12 @@ CAP_DRIFT_SEEDS ?= 1 2 3 4 5 6 7 8 9 10 11 12
 OFFSET_GROUP_SAMPLES ?= 20
 # settle and startup, about 460 s of CPU a seed at each point
 CM_SAMPLES ?= 20
-CM_CORNERS ?= slow_cold fast_hot
+CM_POINTS ?= slow_cold:0.95:0 fast_hot:1.3:70
 LOOP_PILOT_SAMPLES ?= 20
 LOOP_SAMPLES ?= 200
-# 20 filter transients of 8 cycles a sample, about 10 minutes of one core at ss, 0.95 V, 0 C, so 6 samples
-# take about 30 minutes on 2 cores
-CM_GROUP_SAMPLES ?= 6
+# 25 filter transients of 10 cycles a sample, about 16 minutes of one core at ss, 0.95 V, 0 C, so 4 samples
+# take about 32 minutes on 2 cores
+CM_GROUP_SAMPLES ?= 4
 
 sweeps: offset-groups cm-groups cm-coupling cm-mismatch loop-mismatch held-offset-caps settle-trim-codes crossings
 
@@ -82,14 +82,14 @@ cm-coupling:
 	$(CM_COUPLING_RUN)
 	$(PYTHON) -m sweeps.plan cm-coupling $(SWEEP_OUT)/cm-coupling --command '$(strip $(CM_COUPLING_RUN))'
 
-CM_RUN = for corner in $(CM_CORNERS); do for bench in settle startup; do signoff sim $(SWEEPS) $$bench \
-	--corner $$corner --samples $(CM_SAMPLES) --seed $(SEED_CM_MISMATCH) -j $(SIM_JOBS) \
-	--out $(SWEEP_OUT)/cm-mismatch/$$corner $(MISSES_ALLOWED); done; done
+CM_RUN = for point in $(CM_POINTS); do set -- $$(echo $$point | tr : " "); for bench in settle startup; do \
+	signoff sim $(SWEEPS) $$bench --corner $$1 --at vdd=$$2 --at temp=$$3 --samples $(CM_SAMPLES) \
+	--seed $(SEED_CM_MISMATCH) -j $(SIM_JOBS) --out $(SWEEP_OUT)/cm-mismatch/$$1 $(MISSES_ALLOWED); done; done
 
-# A pilot runs fewer seeds at one point, for example make cm-mismatch CM_SAMPLES=4 CM_CORNERS=slow_cold.
+# A pilot runs fewer seeds at one point, for example make cm-mismatch CM_SAMPLES=4 CM_POINTS=slow_cold:0.95:0.
 cm-mismatch:
 	$(CM_RUN)
-	$(PYTHON) -m sweeps.plan cm-mismatch $(SWEEP_OUT)/cm-mismatch --corners $(CM_CORNERS) \
+	$(PYTHON) -m sweeps.plan cm-mismatch $(SWEEP_OUT)/cm-mismatch --corners $(foreach point,$(CM_POINTS),$(firstword $(subst :, ,$(point)))) \
 		--command '$(strip $(CM_RUN))'
 
 LOOP_PILOT_RUN = for corner in tt slow_cold fast_cold fast_hot_low; do signoff sim $(SWEEPS) loop --corner $$corner \

@@ -44,9 +44,14 @@ COMMON_MODE_INTRO = (
     "it down with the falling outputs. Charge conservation on `cmfb` then puts the common mode at "
     "VDD (1 - Cls/2Cs) + k (Vg - Vh), where Vg is the gate voltage the op-amp's own sinks need, Vh the held "
     "level and k the total capacitance on `cmfb` over 2Cs. Any capacitance from `cmfb` to a clock line adds "
-    "to Cls, so the level moves by VDD/2Cs for each fF of it."
+    "to Cls, so the level moves by VDD/2Cs for each fF of it.\n\n"
+    "Every clock edge turns one group of op-amps on and the other off, so two outputs move one way and four the "
+    "other. The net step reaches `vbp` through the output sources' gate-drain capacitance, and each op-amp's "
+    "common mode follows the source current until `vbp` recovers. The recovery time is the node's capacitance, "
+    "mostly the six sources' gates, over the gm of its diode, so the `vbp` diode runs three source fingers. The "
+    "common mode then reaches its level within about 100 ns of turn-on."
 )
-CM_CORNERS = ("slow_cold", "fast_hot")
+CM_POINTS = {"slow_cold": (0.95, 0), "fast_hot": (1.3, 70)}
 LOOP_PILOT_CORNERS = ("tt", "slow_cold", "fast_cold", "fast_hot_low")
 
 # settle corners with the supply, temperature and trim code pinned by --at
@@ -147,11 +152,11 @@ def write(arguments):
         records.write_section(arguments.doc or COMMON_MODE_DOC, COMMON_MODE_TITLE, "Coupling from cmfb to on",
                                body, COMMON_MODE_INTRO)
     elif target == "cm-mismatch":
-        unknown = [corner for corner in arguments.corners if corner not in CM_CORNERS]
+        unknown = [corner for corner in arguments.corners if corner not in CM_POINTS]
         if unknown or not arguments.corners:
-            raise records.MeasureError(f"cm-mismatch runs at {', '.join(CM_CORNERS)}, not {' '.join(unknown)}")
-        corners = [(corner, LABELS[corner]) for corner in arguments.corners]
-        body = records.cm_mismatch(arguments.rundir, corners, arguments.command)
+            raise records.MeasureError(f"cm-mismatch runs at {', '.join(CM_POINTS)}, not {' '.join(unknown)}")
+        points = [(corner, pinned_folder(corner, *CM_POINTS[corner]), LABELS[corner]) for corner in arguments.corners]
+        body = records.cm_mismatch(arguments.rundir, points, arguments.command)
         records.write_section(arguments.doc or MISMATCH_DOC, MISMATCH_TITLE, "Common mode under mismatch", body,
                                MISMATCH_INTRO, MISMATCH_SECTIONS)
     elif target == "loop-mismatch":
@@ -188,7 +193,7 @@ def main(argv=None):
     parser.add_argument("--doc", type=Path)
     parser.add_argument("--pilot", type=Path)
     parser.add_argument("--seconds", type=float)
-    parser.add_argument("--corners", nargs="+", default=list(CM_CORNERS))
+    parser.add_argument("--corners", nargs="+", default=list(CM_POINTS))
     arguments = parser.parse_args(argv)
     if arguments.target != "loop-point" and not arguments.command:
         parser.error("--command is required")

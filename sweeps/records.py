@@ -212,15 +212,17 @@ def offset_groups(rundir, corner, command):
 
 # Common mode under mismatch
 
-def cm_mismatch(rundir, corners, command):
-    """Record settle's and startup's common mode over the seeds at each corner; every corner must have run."""
+def cm_mismatch(rundir, points, command):
+    """Record settle's and startup's common mode over the seeds at each point, (corner, folder, label).
+
+    Every point must have run its nominal run and the same seeds on both benches."""
     rows = []
     seeds = set()
     draws = []
     misses = total = 0
-    for corner, label in corners:
-        settles = sample_folders(Path(rundir) / corner, "settle", corner)
-        startups = sample_folders(Path(rundir) / corner, "startup", corner)
+    for corner, folder, label in points:
+        settles = sample_folders(Path(rundir) / corner, "settle", folder)
+        startups = sample_folders(Path(rundir) / corner, "startup", folder)
         if set(settles) != set(startups):
             raise MeasureError(f"{corner}: settle and startup ran different seeds")
         seeds |= set(settles)
@@ -230,6 +232,10 @@ def cm_mismatch(rundir, corners, command):
         settle = {seed: need(folder_figures(folder), settle_names, str(folder)) for seed, folder in settles.items()}
         startup = {seed: need(folder_figures(folder), startup_names, str(folder))
                    for seed, folder in startups.items()}
+        nominal_settle = need(folder_figures(point_folder(Path(rundir) / corner, "settle", folder)),
+                              settle_names, f"{corner} settle")
+        nominal_startup = need(folder_figures(point_folder(Path(rundir) / corner, "startup", folder)),
+                               startup_names, f"{corner} startup")
 
         # one row per op-amp
         for amplifier in AMPLIFIERS:
@@ -239,8 +245,9 @@ def cm_mismatch(rundir, corners, command):
             start_worst = max(startup[seed][f"cm_error_{amplifier}_mv"] for seed in startup)
             missed = sum(error > CM_LIMIT_MV for error in errors) + sum(
                 startup[seed][f"cm_error_{amplifier}_mv"] > CM_LIMIT_MV for seed in startup)
-            rows.append([amplifier.upper(), label, len(errors), f"{mean:.2f}", f"{sigma:.2f}", f"{worst:.2f}",
-                         f"{end_sigma:.2f}", f"{end_worst:+.2f}", f"{start_worst:.2f}", missed])
+            rows.append([amplifier.upper(), label, len(errors), f"{nominal_settle[f'cm_error_{amplifier}_mv']:.2f}",
+                         f"{mean:.2f}", f"{sigma:.2f}", f"{worst:.2f}", f"{end_sigma:.2f}", f"{end_worst:+.2f}",
+                         f"{nominal_startup[f'cm_error_{amplifier}_mv']:.2f}", f"{start_worst:.2f}", missed])
 
         # every draw's worst op-amp, either bench
         for seed in settle:
@@ -255,8 +262,10 @@ def cm_mismatch(rundir, corners, command):
         "device's mismatch. `cm_error` is the largest distance of an op-amp's output common mode from VDD/2 from "
         "100 ns after each of its on phases starts to 5 ns before it ends, from cycle 10 on. `cm_end` is the "
         "common mode 5 ns before each phase end, averaged over the phases, as the settle bench prints it.",
-        table(["Op-amp", "Point", "Samples", "Settle cm_error mean (mV)", "Sigma (mV)", "Worst (mV)",
-               "cm_end sigma (mV)", "cm_end worst (mV)", "Startup cm_error worst (mV)", "Runs over"], rows),
+        "Nominal is the run without mismatch at the same point.",
+        table(["Op-amp", "Point", "Samples", "Settle nominal (mV)", "Settle mean (mV)", "Sigma (mV)",
+               "Worst (mV)", "cm_end sigma (mV)", "cm_end worst (mV)", "Startup nominal (mV)",
+               "Startup worst (mV)", "Runs over"], rows),
         f"The specification's limit is {CM_LIMIT_MV} mV. The worst draw is seed {seed} at {label}, where "
         f"{bench} read {value:.2f} mV on {amplifier.upper()}. {misses} of {total} runs went over the limit. "
         f"The samples are seeds {seed_range(seeds)}.",

@@ -458,42 +458,61 @@ def test_coupling_record_takes_the_largest_shift_in_either_order(tmp_path):
 
 # Common mode under mismatch
 
+POINT = "slow_cold_temp_0.0_vdd_0.95"
+
+
 def cm_mismatch_run(rundir, settle_errors, startup_errors):
-    """Write settle and startup logs of two seeds at slow_cold; errors are {seed: SO2's figure}."""
-    for seed in settle_errors:
-        settle = "".join(f"cm_error_{amplifier}_mv = {settle_errors[seed] if amplifier == 'so2' else 5.0}\n"
+    """Write settle and startup logs of the nominal run (seed 0) and the seeds at slow_cold; errors are
+    {seed: SO2's figure} for settle and {seed: SO3's figure} for startup."""
+    for seed in [0, *settle_errors]:
+        folder = POINT if seed == 0 else f"{POINT}_sample_{seed}"
+        settle = "".join(f"cm_error_{amplifier}_mv = {settle_errors.get(seed, 3.0) if amplifier == 'so2' else 5.0}\n"
                          f"cm_end_{amplifier}_mv = {2 * (seed % 10) - 3.5}\n" for amplifier in records.AMPLIFIERS)
-        write_log(rundir / "slow_cold" / "spec" / "settle" / f"slow_cold_sample_{seed}", "post.log",
-                  settle + "settle_ns = 300\n")
-        startup = "".join(f"cm_error_{amplifier}_mv = {startup_errors[seed] if amplifier == 'so3' else 4.0}\n"
+        write_log(rundir / "slow_cold" / "spec" / "settle" / folder, "post.log", settle + "settle_ns = 300\n")
+        startup = "".join(f"cm_error_{amplifier}_mv = {startup_errors.get(seed, 2.0) if amplifier == 'so3' else 4.0}\n"
                           for amplifier in records.AMPLIFIERS)
-        write_log(rundir / "slow_cold" / "spec" / "startup" / f"slow_cold_sample_{seed}", "post.log", startup)
+        write_log(rundir / "slow_cold" / "spec" / "startup" / folder, "post.log", startup)
 
 
 @pytest.mark.parametrize("first, second", [(12.0, 31.5), (31.5, 12.0)])
 def test_cm_mismatch_names_the_worst_draw(tmp_path, first, second):
     cm_mismatch_run(tmp_path, {420001: first, 420002: second}, {420001: 8.0, 420002: 6.0})
-    text = records.cm_mismatch(tmp_path, [("slow_cold", "ss, 0.95 V, 0 C")], "make cm-mismatch")
+    text = records.cm_mismatch(tmp_path, [("slow_cold", POINT, "ss, 0.95 V, 0 C")], "make cm-mismatch")
     seed = 420001 if first > second else 420002
     assert f"The worst draw is seed {seed} at ss, 0.95 V, 0 C, where settle read 31.50 mV on SO2." in text
     assert "1 of 4 runs went over the limit." in text
-    assert "| SO2 | ss, 0.95 V, 0 C | 2 | 21.75 | 13.79 | 31.50 | 1.41 | -1.50 | 4.00 | 1 |" in text
-    assert "| SO3 | ss, 0.95 V, 0 C | 2 | 5.00 | 0.00 | 5.00 | 1.41 | -1.50 | 8.00 | 0 |" in text
+    assert "| SO2 | ss, 0.95 V, 0 C | 2 | 3.00 | 21.75 | 13.79 | 31.50 | 1.41 | -1.50 | 4.00 | 4.00 | 1 |" in text
+    assert "| SO3 | ss, 0.95 V, 0 C | 2 | 5.00 | 5.00 | 0.00 | 5.00 | 1.41 | -1.50 | 2.00 | 8.00 | 0 |" in text
 
 
 def test_cm_mismatch_needs_both_benches_and_every_figure(tmp_path):
     cm_mismatch_run(tmp_path, {420001: 10.0, 420002: 11.0}, {420001: 8.0, 420002: 6.0})
+    point = [("slow_cold", POINT, "ss")]
     with pytest.raises(MeasureError, match="fast_hot"):
-        records.cm_mismatch(tmp_path, [("slow_cold", "ss"), ("fast_hot", "ff")], "make")
-    folder = tmp_path / "slow_cold" / "spec" / "startup" / "slow_cold_sample_420002"
+        records.cm_mismatch(tmp_path, point + [("fast_hot", "fast_hot_temp_70.0_vdd_1.3", "ff")], "make")
+    folder = tmp_path / "slow_cold" / "spec" / "startup" / f"{POINT}_sample_420002"
     (folder / "post.log").write_text((folder / "post.log").read_text().replace("cm_error_so3_mv", "cm_err_so3"))
     with pytest.raises(MeasureError, match="cm_error_so3_mv"):
-        records.cm_mismatch(tmp_path, [("slow_cold", "ss")], "make")
+        records.cm_mismatch(tmp_path, point, "make")
     (folder / "post.log").unlink()
     folder.rmdir()
     with pytest.raises(MeasureError, match="different seeds"):
-        records.cm_mismatch(tmp_path, [("slow_cold", "ss")], "make")
+        records.cm_mismatch(tmp_path, point, "make")
+    fresh = tmp_path / "fresh"
+    cm_mismatch_run(fresh, {420001: 10.0, 420002: 11.0}, {420001: 8.0, 420002: 6.0})
+    (fresh / "slow_cold" / "spec" / "settle" / POINT / "post.log").unlink()
+    with pytest.raises(MeasureError, match="no log"):
+        records.cm_mismatch(fresh, point, "make")
 
 
 def test_cm_mismatch_refuses_an_unknown_corner(tmp_path):
     assert plan.main(["cm-mismatch", str(tmp_path), "--corners", "tt", "--command", "make"]) == 1
+
+
+def test_group_deck_runs_past_the_last_measured_phase():
+    deck = cm_groups.deck("header.spice", "cells.spice", "rajah.spice", "Vfix a 0 0", "* start", 0.95)
+    stop = float(next(line for line in deck.splitlines() if line.startswith(".tran")).split()[2])
+    assert stop > cm_groups.CLOCK_START + (cm_groups.LAST_CYCLE + 1) * 1e-6
+    assert deck.splitlines()[0].startswith("*")
+    assert ".include cells.spice" in deck and "Vdd vdd 0 0.95" in deck
+    assert "wrdata cm_groups.txt " + " ".join(cm_groups.COLUMNS) in deck
