@@ -84,7 +84,7 @@ cm-coupling:
 
 CM_RUN = for point in $(CM_POINTS); do set -- $$(echo $$point | tr : " "); for bench in settle startup; do \
 	signoff sim $(SWEEPS) $$bench --corner $$1 --at vdd=$$2 --at temp=$$3 --samples $(CM_SAMPLES) \
-	--seed $(SEED_CM_MISMATCH) -j $(SIM_JOBS) --out $(SWEEP_OUT)/cm-mismatch/$$1 $(MISSES_ALLOWED); done; done
+	--seed $(SEED_CM_MISMATCH) -j $(SIM_JOBS) --out $(SWEEP_OUT)/cm-mismatch/$$bench/$$1 $(MISSES_ALLOWED); done; done
 
 # A pilot runs fewer seeds at one point, for example make cm-mismatch CM_SAMPLES=4 CM_POINTS=slow_cold:0.95:0.
 cm-mismatch:

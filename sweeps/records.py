@@ -221,8 +221,8 @@ def cm_mismatch(rundir, points, command):
     draws = []
     misses = total = 0
     for corner, folder, label in points:
-        settles = sample_folders(Path(rundir) / corner, "settle", folder)
-        startups = sample_folders(Path(rundir) / corner, "startup", folder)
+        settles = sample_folders(Path(rundir) / "settle" / corner, "settle", folder)
+        startups = sample_folders(Path(rundir) / "startup" / corner, "startup", folder)
         if set(settles) != set(startups):
             raise MeasureError(f"{corner}: settle and startup ran different seeds")
         seeds |= set(settles)
@@ -232,9 +232,9 @@ def cm_mismatch(rundir, points, command):
         settle = {seed: need(folder_figures(folder), settle_names, str(folder)) for seed, folder in settles.items()}
         startup = {seed: need(folder_figures(folder), startup_names, str(folder))
                    for seed, folder in startups.items()}
-        nominal_settle = need(folder_figures(point_folder(Path(rundir) / corner, "settle", folder)),
+        nominal_settle = need(folder_figures(point_folder(Path(rundir) / "settle" / corner, "settle", folder)),
                               settle_names, f"{corner} settle")
-        nominal_startup = need(folder_figures(point_folder(Path(rundir) / corner, "startup", folder)),
+        nominal_startup = need(folder_figures(point_folder(Path(rundir) / "startup" / corner, "startup", folder)),
                                startup_names, f"{corner} startup")
 
         # one row per op-amp

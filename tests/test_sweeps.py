@@ -468,10 +468,10 @@ def cm_mismatch_run(rundir, settle_errors, startup_errors):
         folder = POINT if seed == 0 else f"{POINT}_sample_{seed}"
         settle = "".join(f"cm_error_{amplifier}_mv = {settle_errors.get(seed, 3.0) if amplifier == 'so2' else 5.0}\n"
                          f"cm_end_{amplifier}_mv = {2 * (seed % 10) - 3.5}\n" for amplifier in records.AMPLIFIERS)
-        write_log(rundir / "slow_cold" / "spec" / "settle" / folder, "post.log", settle + "settle_ns = 300\n")
+        write_log(rundir / "settle" / "slow_cold" / "spec" / "settle" / folder, "post.log", settle + "settle_ns = 300\n")
         startup = "".join(f"cm_error_{amplifier}_mv = {startup_errors.get(seed, 2.0) if amplifier == 'so3' else 4.0}\n"
                           for amplifier in records.AMPLIFIERS)
-        write_log(rundir / "slow_cold" / "spec" / "startup" / folder, "post.log", startup)
+        write_log(rundir / "startup" / "slow_cold" / "spec" / "startup" / folder, "post.log", startup)
 
 
 @pytest.mark.parametrize("first, second", [(12.0, 31.5), (31.5, 12.0)])
@@ -490,7 +490,7 @@ def test_cm_mismatch_needs_both_benches_and_every_figure(tmp_path):
     point = [("slow_cold", POINT, "ss")]
     with pytest.raises(MeasureError, match="fast_hot"):
         records.cm_mismatch(tmp_path, point + [("fast_hot", "fast_hot_temp_70.0_vdd_1.3", "ff")], "make")
-    folder = tmp_path / "slow_cold" / "spec" / "startup" / f"{POINT}_sample_420002"
+    folder = tmp_path / "startup" / "slow_cold" / "spec" / "startup" / f"{POINT}_sample_420002"
     (folder / "post.log").write_text((folder / "post.log").read_text().replace("cm_error_so3_mv", "cm_err_so3"))
     with pytest.raises(MeasureError, match="cm_error_so3_mv"):
         records.cm_mismatch(tmp_path, point, "make")
@@ -500,7 +500,7 @@ def test_cm_mismatch_needs_both_benches_and_every_figure(tmp_path):
         records.cm_mismatch(tmp_path, point, "make")
     fresh = tmp_path / "fresh"
     cm_mismatch_run(fresh, {420001: 10.0, 420002: 11.0}, {420001: 8.0, 420002: 6.0})
-    (fresh / "slow_cold" / "spec" / "settle" / POINT / "post.log").unlink()
+    (fresh / "settle" / "slow_cold" / "spec" / "settle" / POINT / "post.log").unlink()
     with pytest.raises(MeasureError, match="no log"):
         records.cm_mismatch(fresh, point, "make")
 
