@@ -9,8 +9,8 @@
 XMn0 iref iref vss vss sg13_lv_nmos w=4u l=4u ng=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * vbt, 1 uA in two fingers of the op-amp tail
-* Two fingers halve the current spread between SO1's tail and the first-stage replica, which sets SO1's
-* output common mode.
+* SO1's output common mode follows the current ratio of its tail to the first-stage replica, which the vbt
+* and vbt1 diodes set. Two fingers each cut that spread by 1.4.
 XMn1 vbt iref vss vss sg13_lv_nmos w=4u l=4u ng=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMpt vbt vbt vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
