@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/rajah.toml
 
 .PHONY: all response unit test signoff caps crossings clean sweeps offset-groups cm-mismatch loop-mismatch \
-	held-offset-caps settle-trim-codes margin-budget
+	held-offset-caps settle-trim-codes margin-budget cm-groups cm-coupling
 
 all: test
 
@@ -46,14 +46,21 @@ SEED_OFFSET_GROUPS := 41
 SEED_CM_MISMATCH := 42
 SEED_LOOP_PILOT := 43
 SEED_LOOP_MISMATCH := 44
+SEED_CM_GROUPS := 45
 CAP_DRIFT_SEEDS ?= 1 2 3 4 5 6 7 8 9 10 11 12
 
 OFFSET_GROUP_SAMPLES ?= 20
-CM_SAMPLES ?= 10
+# settle and startup, about 460 s of CPU a seed at each point
+CM_SAMPLES ?= 20
+CM_POINTS ?= slow_cold:0.95:0 fast_hot:1.3:70
 LOOP_PILOT_SAMPLES ?= 20
 LOOP_SAMPLES ?= 200
+# 25 filter transients of 10 cycles a sample, about 16 minutes of one core at ss, 0.95 V, 0 C, so 4 samples
+# take about 32 minutes on 2 cores
+CM_GROUP_SAMPLES ?= 4
 
-sweeps: offset-groups cm-mismatch loop-mismatch held-offset-caps settle-trim-codes crossings margin-budget
+sweeps: offset-groups cm-groups cm-coupling cm-mismatch loop-mismatch held-offset-caps settle-trim-codes crossings \
+	margin-budget
 
 OFFSET_GROUPS_RUN = signoff sim $(SWEEPS) offset_groups --corner tt --samples $(OFFSET_GROUP_SAMPLES) \
 	--seed $(SEED_OFFSET_GROUPS) -D netlists=$(NETLISTS) -j $(SIM_JOBS) --out $(SWEEP_OUT)/offset-groups
@@ -62,13 +69,29 @@ offset-groups:
 	$(OFFSET_GROUPS_RUN)
 	$(PYTHON) -m sweeps.plan offset-groups $(SWEEP_OUT)/offset-groups --command '$(strip $(OFFSET_GROUPS_RUN))'
 
-CM_RUN = for corner in slow_cold fast_hot; do signoff sim $(SWEEPS) cm_end --corner $$corner \
-	--samples $(CM_SAMPLES) --seed $(SEED_CM_MISMATCH) -j $(SIM_JOBS) --out $(SWEEP_OUT)/cm-mismatch/$$corner \
-	$(MISSES_ALLOWED); done
+CM_GROUPS_RUN = signoff sim $(SWEEPS) cm_groups --corner slow_cold --samples $(CM_GROUP_SAMPLES) \
+	--seed $(SEED_CM_GROUPS) -D netlists=$(NETLISTS) -j $(SIM_JOBS) --out $(SWEEP_OUT)/cm-groups
 
+cm-groups:
+	$(CM_GROUPS_RUN)
+	$(PYTHON) -m sweeps.plan cm-groups $(SWEEP_OUT)/cm-groups --command '$(strip $(CM_GROUPS_RUN))'
+
+CM_COUPLING_RUN = signoff sim $(SWEEPS) cm_coupling --corner fast_hot --at vdd=1.3 --at temp=70 \
+	-D netlists=$(NETLISTS) -j $(SIM_JOBS) --out $(SWEEP_OUT)/cm-coupling
+
+cm-coupling:
+	$(CM_COUPLING_RUN)
+	$(PYTHON) -m sweeps.plan cm-coupling $(SWEEP_OUT)/cm-coupling --command '$(strip $(CM_COUPLING_RUN))'
+
+CM_RUN = for point in $(CM_POINTS); do set -- $$(echo $$point | tr : " "); for bench in settle startup; do \
+	signoff sim $(SWEEPS) $$bench --corner $$1 --at vdd=$$2 --at temp=$$3 --samples $(CM_SAMPLES) \
+	--seed $(SEED_CM_MISMATCH) -j $(SIM_JOBS) --out $(SWEEP_OUT)/cm-mismatch/$$bench/$$1 $(MISSES_ALLOWED); done; done
+
+# A pilot runs fewer seeds at one point, for example make cm-mismatch CM_SAMPLES=4 CM_POINTS=slow_cold:0.95:0.
 cm-mismatch:
 	$(CM_RUN)
-	$(PYTHON) -m sweeps.plan cm-mismatch $(SWEEP_OUT)/cm-mismatch --command '$(strip $(CM_RUN))'
+	$(PYTHON) -m sweeps.plan cm-mismatch $(SWEEP_OUT)/cm-mismatch --corners $(foreach point,$(CM_POINTS),$(firstword $(subst :, ,$(point)))) \
+		--command '$(strip $(CM_RUN))'
 
 LOOP_PILOT_RUN = for corner in tt slow_cold fast_cold fast_hot_low; do signoff sim $(SWEEPS) loop --corner $$corner \
 	--samples $(LOOP_PILOT_SAMPLES) --seed $(SEED_LOOP_PILOT) -j $(SIM_JOBS) --out $(SWEEP_OUT)/loop-pilot/$$corner \
@@ -120,7 +143,7 @@ MARGIN_LOADS_RUN = points=$$($(PYTHON) -m sweeps.plan margin-points $(MARGIN_OUT
 margin-budget:
 	$(MARGIN_CORNERS_RUN)
 	$(MARGIN_LOADS_RUN)
-	$(PYTHON) -m sweeps.plan margin-budget $(MARGIN_OUT)/loads --corners $(MARGIN_OUT)/corners \
+	$(PYTHON) -m sweeps.plan margin-budget $(MARGIN_OUT)/loads --corner-runs $(MARGIN_OUT)/corners \
 		--command '$(strip $(MARGIN_CORNERS_RUN)); $(strip $(MARGIN_LOADS_RUN))'
 
 clean:

@@ -230,24 +230,147 @@ def offset_groups(rundir, corner, command):
 
 # Common mode under mismatch
 
-def cm_mismatch(rundir, corners, command):
+def cm_mismatch(rundir, points, command):
+    """Record settle's and startup's common mode over the seeds at each point, (corner, folder, label).
+
+    Every point must have run its nominal run and the same seeds on both benches."""
     rows = []
     seeds = set()
-    for corner, label in corners:
-        folders = sample_folders(Path(rundir) / corner, "cm_end", corner)
-        seeds |= set(folders)
-        names = [f"cm_end_{amplifier}_mv" for amplifier in AMPLIFIERS]
-        samples = [need(folder_figures(folder), names, str(folder)) for folder in folders.values()]
+    draws = []
+    misses = total = 0
+    for corner, folder, label in points:
+        settles = sample_folders(Path(rundir) / "settle" / corner, "settle", folder)
+        startups = sample_folders(Path(rundir) / "startup" / corner, "startup", folder)
+        if set(settles) != set(startups):
+            raise MeasureError(f"{corner}: settle and startup ran different seeds")
+        seeds |= set(settles)
+        settle_names = [f"cm_error_{amplifier}_mv" for amplifier in AMPLIFIERS] + [
+            f"cm_end_{amplifier}_mv" for amplifier in AMPLIFIERS] + ["settle_ns"]
+        startup_names = [f"cm_error_{amplifier}_mv" for amplifier in AMPLIFIERS]
+        settle = {seed: need(folder_figures(folder), settle_names, str(folder)) for seed, folder in settles.items()}
+        startup = {seed: need(folder_figures(folder), startup_names, str(folder))
+                   for seed, folder in startups.items()}
+        nominal_settle = need(folder_figures(point_folder(Path(rundir) / "settle" / corner, "settle", folder)),
+                              settle_names, f"{corner} settle")
+        nominal_startup = need(folder_figures(point_folder(Path(rundir) / "startup" / corner, "startup", folder)),
+                               startup_names, f"{corner} startup")
+
+        # one row per op-amp
         for amplifier in AMPLIFIERS:
-            mean, sigma, worst = statistics([sample[f"cm_end_{amplifier}_mv"] for sample in samples])
-            rows.append([amplifier.upper(), label, len(samples), f"{mean:+.2f}", f"{sigma:.2f}", f"{worst:+.2f}"])
+            errors = [settle[seed][f"cm_error_{amplifier}_mv"] for seed in settle]
+            mean, sigma, worst = statistics(errors)
+            _, end_sigma, end_worst = statistics([settle[seed][f"cm_end_{amplifier}_mv"] for seed in settle])
+            start_worst = max(startup[seed][f"cm_error_{amplifier}_mv"] for seed in startup)
+            missed = sum(error > CM_LIMIT_MV for error in errors) + sum(
+                startup[seed][f"cm_error_{amplifier}_mv"] > CM_LIMIT_MV for seed in startup)
+            rows.append([amplifier.upper(), label, len(errors), f"{nominal_settle[f'cm_error_{amplifier}_mv']:.2f}",
+                         f"{mean:.2f}", f"{sigma:.2f}", f"{worst:.2f}", f"{end_sigma:.2f}", f"{end_worst:+.2f}",
+                         f"{nominal_startup[f'cm_error_{amplifier}_mv']:.2f}", f"{start_worst:.2f}", missed])
+
+        # every draw's worst op-amp, either bench
+        for seed in settle:
+            for bench, figures in (("settle", settle[seed]), ("startup", startup[seed])):
+                amplifier = max(AMPLIFIERS, key=lambda name: figures[f"cm_error_{name}_mv"])
+                draws.append((figures[f"cm_error_{amplifier}_mv"], seed, label, bench, amplifier))
+                misses += figures[f"cm_error_{amplifier}_mv"] > CM_LIMIT_MV
+                total += 1
+    value, seed, label, bench, amplifier = max(draws)
     body = "\n\n".join([
-        "The whole filter (`benches/fixture.sp` around `rajah`) runs 20 clock cycles with a 50 mV differential "
-        "5 kHz tone on the 0.2 V input common mode (`sweeps/cm_end.sp`). Each op-amp's output common mode, "
-        "(p + n)/2 - VDD/2, is sampled 5 ns before each of its on phases ends, from cycle 10 to 19, and averaged "
-        "over those ten phases. Every device carries its mismatch.",
-        table(["Op-amp", "Point", "Samples", "Mean (mV)", "Sigma (mV)", "Worst (mV)"], rows),
-        f"The samples are seeds {seed_range(seeds)}. Worst is the sample furthest from VDD/2.",
+        "The settle and startup benches (`benches/settle.sp`, `benches/startup.sp`, unchanged) run with every "
+        "device's mismatch. `cm_error` is the largest distance of an op-amp's output common mode from VDD/2 from "
+        "100 ns after each of its on phases starts to 5 ns before it ends, from cycle 10 on. `cm_end` is the "
+        "common mode 5 ns before each phase end, averaged over the phases, as the settle bench prints it.",
+        "Nominal is the run without mismatch at the same point.",
+        table(["Op-amp", "Point", "Samples", "Settle nominal (mV)", "Settle mean (mV)", "Sigma (mV)",
+               "Worst (mV)", "cm_end sigma (mV)", "cm_end worst (mV)", "Startup nominal (mV)",
+               "Startup worst (mV)", "Runs over"], rows),
+        f"The specification's limit is {CM_LIMIT_MV} mV. The worst draw is seed {seed} at {label}, where "
+        f"{bench} read {value:.2f} mV on {amplifier.upper()}. {misses} of {total} runs went over the limit. "
+        f"The samples are seeds {seed_range(seeds)}.",
+        origin(command),
+    ])
+    return body
+
+
+# Common mode by device group
+
+def cm_groups(rundir, corner, label, command):
+    from sweeps import cm_groups as groups
+    folders = sample_folders(rundir, "cm_groups", corner)
+    cells = groups.offset_groups.devices((next(iter(folders.values())) / "cells.spice").read_text())
+    members = groups.classify(cells)
+    names = [f"cm_{window}_{key}_{amplifier}_mv" for key in members for window in groups.WINDOWS
+             for amplifier in AMPLIFIERS]
+    samples = [need(folder_figures(folder), names, str(folder)) for folder in folders.values()]
+    if len(samples) < 2:
+        raise MeasureError("a spread needs at least two samples")
+    columns = [(amplifier, window) for amplifier in AMPLIFIERS for window in groups.WINDOWS]
+
+    # spread of each group about the same seed's run without mismatch, widest first
+    def figure(sample, key, column):
+        amplifier, window = column
+        return sample[f"cm_{window}_{key}_{amplifier}_mv"]
+
+    keys = [key for key in members if key != groups.NOMINAL]
+    spreads = {(key, column): math.sqrt(np.mean([(figure(sample, key, column) - figure(sample, groups.NOMINAL, column))
+                                                 ** 2 for sample in samples]))
+               for key in keys for column in columns}
+    order = sorted(keys, key=lambda key: -max(spreads[key, column] for column in columns))
+    rows = []
+    for key in order:
+        group, devices = members[key]
+        rows.append([f"`{key}`", group, "/".join(sorted({cell for cell, _ in devices})), len(devices)]
+                    + [f"{spreads[key, column]:.2f}" for column in columns])
+    rows.append(["", "quadrature sum", "", sum(len(members[key][1]) for key in keys)]
+                + [f"{math.sqrt(sum(spreads[key, column] ** 2 for key in keys)):.2f}" for column in columns])
+    nominal = [f"{statistics([figure(sample, groups.NOMINAL, column) for sample in samples])[0]:+.2f}"
+               for column in columns]
+    header = ["Group", "Devices", "Cell", "Count"] + [f"{amplifier.upper()} {window.replace('ns', ' ns')} (mV)"
+                                                       for amplifier, window in columns]
+    body = "\n\n".join([
+        f"The whole filter (`benches/fixture.sp` around `rajah`) runs {groups.LAST_CYCLE + 1} clock cycles at "
+        f"{label} with both inputs at the 0.2 V common mode. Each op-amp's output common mode, (p + n)/2 - VDD/2, "
+        f"is sampled 100 ns after each of its on phases starts and 5 ns before it ends, and averaged over cycles "
+        f"{groups.FIRST_CYCLE} to {groups.LAST_CYCLE}. Each row gives one group its mismatch and sets `mm_ok=0` on "
+        f"every other device of the filter, the fixture's included. The op-amp groups are those of the offset-group "
+        f"run, with the switches split by their job, and hold the devices of all three op-amps. The bias cell is "
+        f"split by mirror, and its decoupling capacitors are left out because a capacitor to a rail cannot move a "
+        f"held level.",
+        "Each figure is the RMS distance in mV of a group's run from the same seed's run without mismatch, over "
+        "the samples, widest group first. It estimates the group's sigma with as many degrees of freedom as "
+        "samples.",
+        table(header, rows),
+        table(["Run"] + header[4:], [["without mismatch"] + nominal]),
+        f"The samples are seeds {seed_range(folders)} ({len(samples)} of them), so each figure carries a sampling "
+        f"error of about {100 / math.sqrt(2 * len(samples)):.0f}%.",
+        origin(command),
+    ])
+    return body
+
+
+# Coupling from cmfb to on
+
+def cm_coupling(rundir, corner, label, command):
+    from sweeps import cm_coupling as bench
+    from sweeps import cm_groups as groups
+    folder = point_folder(rundir, "cm_coupling", corner)
+    names = ([f"cm_{window}_{amplifier}_mv" for amplifier in AMPLIFIERS for window in groups.WINDOWS]
+             + [f"shift_{window}_{amplifier}_mv_per_ff" for amplifier in AMPLIFIERS for window in groups.WINDOWS])
+    values = need(folder_figures(folder), names, str(folder))
+    rows = [[amplifier.upper()] + [f"{values[f'cm_{window}_{amplifier}_mv']:+.2f}" for window in groups.WINDOWS]
+            + [f"{values[f'shift_{window}_{amplifier}_mv_per_ff']:+.3f}" for window in groups.WINDOWS]
+            for amplifier in AMPLIFIERS]
+    worst = max(abs(values[name]) for name in names if name.startswith("shift_"))
+    body = "\n\n".join([
+        f"A copy of the netlist, written into the run folder, adds a {bench.COUPLING_FF:g} fF wire capacitance "
+        f"(`cparasitic`) from `cmfb` to `on` inside every op-amp. The whole filter runs {groups.LAST_CYCLE + 1} "
+        f"clock cycles at {label} with both inputs at the 0.2 V common mode, once with each netlist. Each op-amp's "
+        f"output common mode is averaged over cycles {groups.FIRST_CYCLE} to {groups.LAST_CYCLE}, 100 ns after "
+        f"turn-on and 5 ns before the phase end. The shift is the difference of the two runs over the added "
+        f"capacitance, per fF of the wire model's nominal value.",
+        table(["Op-amp", "Level at 100 ns (mV)", "Level at the end (mV)", "Shift at 100 ns (mV/fF)",
+               "Shift at the end (mV/fF)"], rows),
+        f"The largest shift is {worst:.2f} mV/fF.",
         origin(command),
     ])
     return body

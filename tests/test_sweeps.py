@@ -8,7 +8,7 @@ import pytest
 
 from measure import offset_drift, trimbench, wave
 from measure.wave import MeasureError
-from sweeps import budget, plan, records
+from sweeps import budget, cm_coupling, cm_groups, plan, records
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.1
@@ -22,7 +22,6 @@ def load(name, path):
 
 
 groups = load("offset_groups", "sweeps/offset_groups.py")
-cm_post = load("cm_end_post", "sweeps/cm_end.py")
 
 OPAMP = """.subckt so_opamp inp inn outp outn on onb hold trp trn vbt vbp vbn vdd vss
 XMtail tail vbt vdd vdd sg13_lv_pmos w=32u l=2u ng=16
@@ -210,7 +209,7 @@ def test_pilot_picks_the_widest_spread_in_either_order(monkeypatch):
     assert records.choose_point(Path("x"), ["slow_cold", "tt"])[0] == "tt"
 
 
-# Common mode at the phase ends
+# Clock phases
 
 def square(t, high_from, high_to):
     """Return a phase that is high from high_from to high_to ns into each 1 us cycle, with 2 ns edges."""
@@ -219,41 +218,6 @@ def square(t, high_from, high_to):
     fall = np.clip((high_to - phase) / 2, 0, 1)
     level = np.minimum(rise, fall) * VDD
     return np.where(t >= 1e-6, level, 0.0)
-
-
-def cm_record(path, levels):
-    """Write a run whose op-amps sit at VDD/2 + level in their on phases and at VDD off."""
-    t = np.arange(0, 21.6e-6, 1e-9)
-    ph1 = square(t, 6, 500)
-    ph2 = square(t, 506, 996)
-    columns = {"time": t, "v(xdut.ph1)": ph1, "v(xdut.ph2)": ph2}
-    for amplifier, phase in (("so1", ph1), ("so2", ph2), ("so3", ph2)):
-        common = np.where(phase > 0.99 * VDD, VDD / 2 + levels[amplifier], VDD)
-        names = records.AMPLIFIERS.index(amplifier)
-        positive, negative = (["v(xdut.out1p)", "v(xdut.out2p)", "v(outp)"][names],
-                              ["v(xdut.out1n)", "v(xdut.out2n)", "v(outn)"][names])
-        columns[positive] = common + 0.01
-        columns[negative] = common - 0.01
-    wave.write(path, columns)
-
-
-def test_cm_end_of_a_known_run(tmp_path):
-    path = tmp_path / "cm_end.txt"
-    cm_record(path, {"so1": 0.012, "so2": -0.004, "so3": 0.0})
-    data = wave.read(path, cm_post.COLUMNS)
-    levels = cm_post.measure(data, VDD)
-    assert levels["so1"] == pytest.approx(12.0, abs=0.05)
-    assert levels["so2"] == pytest.approx(-4.0, abs=0.05)
-    assert levels["so3"] == pytest.approx(0.0, abs=0.05)
-
-
-def test_cm_end_of_a_short_run_fails(tmp_path):
-    path = tmp_path / "cm_end.txt"
-    cm_record(path, {"so1": 0.0, "so2": 0.0, "so3": 0.0})
-    data = wave.read(path, cm_post.COLUMNS)
-    short = {name: values[data["time"] < 15e-6] for name, values in data.items()}
-    with pytest.raises(MeasureError):
-        cm_post.measure(short, VDD)
 
 
 # Records from run folders
@@ -434,3 +398,219 @@ def test_netlist_copies_carry_their_loads(tmp_path):
     (source / "so_opamp.sp").unlink()
     with pytest.raises(MeasureError):
         budget.write_netlists(source, tmp_path / "again")
+
+
+# Common mode by device group
+FULL_BIAS = (".subckt bias iref vbt vbt1 vbp vbn vcmi itrim vdd vss\n"
+             + "".join(f"{name} a b c d sg13_lv_nmos w=1u l=1u\n"
+                       for name in ("XMn0", "XMn1", "XMpt", "XMn2", "XMpt1", "XMn3", "XMpp", "XMn4", "XMu",
+                                    "XMpc", "XMpo", "XMlso", "XMldo", "XMlxo", "XMpr", "XMdr", "XMkr", "XMswr",
+                                    "XMhu", "XMat"))
+             + "XRc vcmi vss vss rppd w=0.5u l=190u\nXCvbn vbn vss cap_cmim w=20u l=20u\n.ends bias\n")
+FULL_NETLIST = OPAMP + FULL_BIAS + DAC
+
+
+def test_bias_cell_splits_by_mirror():
+    found = cm_groups.classify(groups.devices(FULL_NETLIST))
+    assert found["bias_vbt1_mirror"][1] == {("bias", "XMn2"), ("bias", "XMpt1")}
+    assert found["bias_vbt_mirror"][1] == {("bias", "XMn1"), ("bias", "XMpt")}
+    assert found["XMk"][1] == {("so_opamp", "XMkp")}
+    assert found["Xtrim"][1] == {("trim_dac", "XU0")}
+    assert not any(("bias", "XCvbn") in members for _, members in found.values())
+
+
+def test_bias_device_in_no_group_fails():
+    with pytest.raises(MeasureError, match="XQstray"):
+        cm_groups.classify(groups.devices(FULL_NETLIST.replace("XMat a", "XQstray a")))
+
+
+def test_bias_group_without_device_fails():
+    with pytest.raises(MeasureError, match="vbp mirror"):
+        cm_groups.classify(groups.devices(FULL_NETLIST.replace("XMn3 a", "XMn0b a").replace("XMpp a", "XMn0c a")))
+
+
+def two_level_record(path, early, late):
+    """Write a run whose op-amps sit at VDD/2 + early for 300 ns after turn-on and at VDD/2 + late after."""
+    t = np.arange(0, 11.4e-6, 1e-9)
+    ph1 = square(t, 6, 500)
+    ph2 = square(t, 506, 996)
+    columns = {"time": t, "v(xdut.ph1)": ph1, "v(xdut.ph2)": ph2}
+    for amplifier, phase, start in (("so1", ph1, 6), ("so2", ph2, 506), ("so3", ph2, 506)):
+        into = ((t - 1e-6) % 1e-6) * 1e9 - start
+        level = np.where(into < 300, early[amplifier], late[amplifier])
+        common = np.where(phase > 0.99 * VDD, VDD / 2 + level, VDD)
+        index = records.AMPLIFIERS.index(amplifier)
+        columns[["v(xdut.out1p)", "v(xdut.out2p)", "v(outp)"][index]] = common + 0.02
+        columns[["v(xdut.out1n)", "v(xdut.out2n)", "v(outn)"][index]] = common - 0.02
+    wave.write(path, columns)
+
+
+def test_cm_groups_reads_both_windows(tmp_path):
+    path = tmp_path / "cm_groups.txt"
+    two_level_record(path, {"so1": 0.020, "so2": -0.010, "so3": 0.0}, {"so1": 0.002, "so2": 0.005, "so3": -0.004})
+    levels = cm_groups.measure(wave.read(path, cm_groups.COLUMNS), VDD)
+    assert levels["so1", "100ns"] == pytest.approx(20.0, abs=0.05)
+    assert levels["so1", "end"] == pytest.approx(2.0, abs=0.05)
+    assert levels["so2", "100ns"] == pytest.approx(-10.0, abs=0.05)
+    assert levels["so2", "end"] == pytest.approx(5.0, abs=0.05)
+    assert levels["so3", "end"] == pytest.approx(-4.0, abs=0.05)
+
+
+def test_cm_groups_short_run_fails(tmp_path):
+    path = tmp_path / "cm_groups.txt"
+    two_level_record(path, {"so1": 0.0, "so2": 0.0, "so3": 0.0}, {"so1": 0.0, "so2": 0.0, "so3": 0.0})
+    data = wave.read(path, cm_groups.COLUMNS)
+    short = {name: values[data["time"] < 9.5e-6] for name, values in data.items()}
+    with pytest.raises(MeasureError):
+        cm_groups.measure(short, VDD)
+
+
+def cm_group_figures(shift, wide, narrow):
+    """Return a command log where group wide moves SO1 by shift mV and group narrow every op-amp by a quarter."""
+    lines = []
+    for key in cm_groups.classify(groups.devices(FULL_NETLIST)):
+        for window in cm_groups.WINDOWS:
+            for amplifier in records.AMPLIFIERS:
+                value = 1.0
+                if key == wide and amplifier == "so1":
+                    value += shift
+                if key == narrow:
+                    value -= 0.25 * shift
+                lines.append(f"cm_{window}_{key}_{amplifier}_mv = {value}")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("wide, narrow", [("XMk", "bias_vbt1_mirror"), ("bias_vbt1_mirror", "XMk")])
+def test_cm_groups_record_ranks_the_widest_first(tmp_path, wide, narrow):
+    for seed, shift in ((450001, 4.0), (450002, 2.0)):
+        folder = tmp_path / "spec" / "cm_groups" / f"slow_cold_sample_{seed}"
+        write_log(folder, "command.log", cm_group_figures(shift, wide, narrow))
+        (folder / "cells.spice").write_text(FULL_NETLIST)
+    text = records.cm_groups(tmp_path, "slow_cold", "ss, 0.95 V, 0 C", "make cm-groups")
+    rows = [line for line in text.splitlines() if line.startswith("| `")]
+    assert rows[0].startswith(f"| `{wide}` |")
+    assert rows[0].endswith("| 3.16 | 3.16 | 0.00 | 0.00 | 0.00 | 0.00 |")
+    assert rows[1].startswith(f"| `{narrow}` |")
+    assert rows[1].endswith("| 0.79 | 0.79 | 0.79 | 0.79 | 0.79 | 0.79 |")
+    assert "| without mismatch | +1.00 | +1.00 |" in text
+    assert "seeds 450001 to 450002 (2 of them)" in text
+
+
+def test_switches_split_by_job():
+    found = cm_groups.classify(groups.devices(FULL_NETLIST.replace("XMton", "XMhold")))
+    assert found["XM_hold_switch"][1] == {("so_opamp", "XMhold")}
+    assert "XM" not in found
+    assert found["none"][1] == set()
+
+
+def test_cm_groups_record_needs_every_figure(tmp_path):
+    folder = tmp_path / "spec" / "cm_groups" / "slow_cold_sample_450001"
+    write_log(folder, "command.log", cm_group_figures(4.0, "XMk", "XMpair").replace("cm_end_XMk_so3_mv", "cm_end_XMk_so3"))
+    (folder / "cells.spice").write_text(FULL_NETLIST)
+    with pytest.raises(MeasureError, match="cm_end_XMk_so3_mv"):
+        records.cm_groups(tmp_path, "slow_cold", "ss", "make cm-groups")
+
+
+# Coupling from cmfb to on
+
+def test_coupling_goes_inside_the_op_amp_only():
+    text = cm_coupling.coupled(OPAMP + BIAS + "XMcmfb cmfb on x y sg13_lv_nmos\n", 5)
+    lines = text.splitlines()
+    added = lines.index("XWcouple cmfb on cparasitic c=5f")
+    assert lines[added + 1] == ".ends so_opamp"
+    assert text.count("XWcouple") == 1
+
+
+def test_coupling_needs_one_op_amp_with_cmfb():
+    with pytest.raises(MeasureError, match="cmfb"):
+        cm_coupling.coupled(OPAMP.replace("cmfb", "gate"))
+    with pytest.raises(MeasureError, match="2 definitions"):
+        cm_coupling.coupled(OPAMP + OPAMP)
+    with pytest.raises(MeasureError, match="no .ends"):
+        cm_coupling.coupled(OPAMP.replace(".ends so_opamp", ""))
+
+
+def test_coupling_shift_per_ff_keeps_its_sign():
+    base = {("so1", "end"): 1.0, ("so2", "end"): -2.0}
+    loaded = {("so1", "end"): -19.0, ("so2", "end"): 8.0}
+    assert cm_coupling.shifts(base, loaded, 10) == {("so1", "end"): -2.0, ("so2", "end"): 1.0}
+    with pytest.raises(MeasureError):
+        cm_coupling.shifts(base, {("so1", "end"): 0.0}, 10)
+    with pytest.raises(MeasureError):
+        cm_coupling.shifts(base, loaded, 0)
+
+
+def test_coupling_record_takes_the_largest_shift_in_either_order(tmp_path):
+    for first, second in ((-2.5, 1.0), (1.0, -2.5)):
+        folder = tmp_path / "spec" / "cm_coupling" / "fast_hot_temp_70.0_vdd_1.3"
+        values = {"so1": first, "so2": second, "so3": 0.5}
+        text = "".join(f"cm_{window}_{amplifier}_mv = 1\nshift_{window}_{amplifier}_mv_per_ff = {values[amplifier]}\n"
+                       for amplifier in records.AMPLIFIERS for window in cm_groups.WINDOWS)
+        write_log(folder, "command.log", text)
+        record = records.cm_coupling(tmp_path, "fast_hot_temp_70.0_vdd_1.3", "ff, 1.3 V, 70 C", "make cm-coupling")
+        assert "The largest shift is 2.50 mV/fF." in record
+    (folder / "command.log").write_text(text.replace("shift_end_so3_mv_per_ff = 0.5\n", ""))
+    with pytest.raises(MeasureError, match="shift_end_so3_mv_per_ff"):
+        records.cm_coupling(tmp_path, "fast_hot_temp_70.0_vdd_1.3", "ff", "make")
+
+
+# Common mode under mismatch
+
+POINT = "slow_cold_temp_0.0_vdd_0.95"
+
+
+def cm_mismatch_run(rundir, settle_errors, startup_errors):
+    """Write settle and startup logs of the nominal run (seed 0) and the seeds at slow_cold; errors are
+    {seed: SO2's figure} for settle and {seed: SO3's figure} for startup."""
+    for seed in [0, *settle_errors]:
+        folder = POINT if seed == 0 else f"{POINT}_sample_{seed}"
+        settle = "".join(f"cm_error_{amplifier}_mv = {settle_errors.get(seed, 3.0) if amplifier == 'so2' else 5.0}\n"
+                         f"cm_end_{amplifier}_mv = {2 * (seed % 10) - 3.5}\n" for amplifier in records.AMPLIFIERS)
+        write_log(rundir / "settle" / "slow_cold" / "spec" / "settle" / folder, "post.log", settle + "settle_ns = 300\n")
+        startup = "".join(f"cm_error_{amplifier}_mv = {startup_errors.get(seed, 2.0) if amplifier == 'so3' else 4.0}\n"
+                          for amplifier in records.AMPLIFIERS)
+        write_log(rundir / "startup" / "slow_cold" / "spec" / "startup" / folder, "post.log", startup)
+
+
+@pytest.mark.parametrize("first, second", [(12.0, 31.5), (31.5, 12.0)])
+def test_cm_mismatch_names_the_worst_draw(tmp_path, first, second):
+    cm_mismatch_run(tmp_path, {420001: first, 420002: second}, {420001: 8.0, 420002: 6.0})
+    text = records.cm_mismatch(tmp_path, [("slow_cold", POINT, "ss, 0.95 V, 0 C")], "make cm-mismatch")
+    seed = 420001 if first > second else 420002
+    assert f"The worst draw is seed {seed} at ss, 0.95 V, 0 C, where settle read 31.50 mV on SO2." in text
+    assert "1 of 4 runs went over the limit." in text
+    assert "| SO2 | ss, 0.95 V, 0 C | 2 | 3.00 | 21.75 | 13.79 | 31.50 | 1.41 | -1.50 | 4.00 | 4.00 | 1 |" in text
+    assert "| SO3 | ss, 0.95 V, 0 C | 2 | 5.00 | 5.00 | 0.00 | 5.00 | 1.41 | -1.50 | 2.00 | 8.00 | 0 |" in text
+
+
+def test_cm_mismatch_needs_both_benches_and_every_figure(tmp_path):
+    cm_mismatch_run(tmp_path, {420001: 10.0, 420002: 11.0}, {420001: 8.0, 420002: 6.0})
+    point = [("slow_cold", POINT, "ss")]
+    with pytest.raises(MeasureError, match="fast_hot"):
+        records.cm_mismatch(tmp_path, point + [("fast_hot", "fast_hot_temp_70.0_vdd_1.3", "ff")], "make")
+    folder = tmp_path / "startup" / "slow_cold" / "spec" / "startup" / f"{POINT}_sample_420002"
+    (folder / "post.log").write_text((folder / "post.log").read_text().replace("cm_error_so3_mv", "cm_err_so3"))
+    with pytest.raises(MeasureError, match="cm_error_so3_mv"):
+        records.cm_mismatch(tmp_path, point, "make")
+    (folder / "post.log").unlink()
+    folder.rmdir()
+    with pytest.raises(MeasureError, match="different seeds"):
+        records.cm_mismatch(tmp_path, point, "make")
+    fresh = tmp_path / "fresh"
+    cm_mismatch_run(fresh, {420001: 10.0, 420002: 11.0}, {420001: 8.0, 420002: 6.0})
+    (fresh / "settle" / "slow_cold" / "spec" / "settle" / POINT / "post.log").unlink()
+    with pytest.raises(MeasureError, match="no log"):
+        records.cm_mismatch(fresh, point, "make")
+
+
+def test_cm_mismatch_refuses_an_unknown_corner(tmp_path):
+    assert plan.main(["cm-mismatch", str(tmp_path), "--corners", "tt", "--command", "make"]) == 1
+
+
+def test_group_deck_runs_past_the_last_measured_phase():
+    deck = cm_groups.deck("header.spice", "cells.spice", "rajah.spice", "Vfix a 0 0", "* start", 0.95)
+    stop = float(next(line for line in deck.splitlines() if line.startswith(".tran")).split()[2])
+    assert stop > cm_groups.CLOCK_START + (cm_groups.LAST_CYCLE + 1) * 1e-6
+    assert deck.splitlines()[0].startswith("*")
+    assert ".include cells.spice" in deck and "Vdd vdd 0 0.95" in deck
+    assert "wrdata cm_groups.txt " + " ".join(cm_groups.COLUMNS) in deck
