@@ -14,7 +14,7 @@ XMn0 iref iref vss vss sg13_lv_nmos w=4u l=4u ng=8 as=1.36p ad=1.36p ps=8.68u pd
 XMn1 vbt iref vss vss sg13_lv_nmos w=4u l=4u ng=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMpt vbt vbt vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* vbt1, 0.75 uA in two tail fingers; SO1's tail then gives 3 uA and the trim DAC's 63 units of iref/64 the rest
+* vbt1, 0.75 uA in two tail fingers; SO1's tail then gives 3 uA and the trim DAC's 63 units of 3 iref/160 the rest
 XMn2 vbt1 iref vss vss sg13_lv_nmos w=3u l=4u ng=6 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMpt1 vbt1 vbt1 vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

@@ -33,8 +33,8 @@ XMtrdp dp ond trp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 XMtrdn dn ond trn vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * trim resistors; the trim current enters below them
-* The input offset moves by the steered current times Rd, so 4.6 kOhm gives 2 x 15.6 nA x 4.6 kOhm =
-* 0.14 mV a step at the input, 0.43 mV at the filter output.
+* The input offset moves by the steered current times Rd plus the pair's own share, so one unit of
+* 18.75 nA moves the filter output by 0.57 to 0.78 mV over corners and mismatch (trim bench).
 XRdp tsrc sp vss rppd w=1u l=17.8u
 XRdn tsrc sn vss rppd w=1u l=17.8u
 
