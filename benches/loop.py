@@ -69,11 +69,9 @@ def setup_so1():
     """SO1 in ph1: Cint1 and Cq in feedback, Cin shorted, Cf on the off SO3, C3 to vcmi."""
     lines = [".subckt loop_so1 xp xn yp yn cmx cmy vdd vss", common("vbt1")]
     lines += [
-        "* feed the DAC's mid-code current into the pair's sources",
-        "Itrp vdd trp 0.49u",
-        "Itrn vdd trn 0.49u",
-        "Rtrp vdd trp 10meg",
-        "Rtrn vdd trn 10meg",
+        "* steer the trim DAC at code 32 into the pair's sources, pins through 10 kOhm",
+        "Xtrim t0 t1 t2 t3 t4 t5 trp trn itrim vdd vss trim_dac",
+        *[f"Rt{bit} t{bit} {'vdd' if bit == 5 else 'vss'} 10k" for bit in range(6)],
         "",
         "* place the arrays, out3 and out2 off at VDD",
         "Xcaps1 xp xn vdd vdd vgp vgn cin_inp cin_inn cin_p cin_n cf_p cf_n cq_p cq_n caps_so1",
@@ -145,9 +143,19 @@ def c6_switches(ground_p, ground_n):
     ])
 
 
+def idle_trim(positive, negative):
+    """Return the load of an idle op-amp's trim inputs, as the filter's top level has it."""
+    device = "sg13_lv_pmos w=6u l=1u ng=6 as=2.04p ad=2.04p ps=12.68u pd=12.68u"
+    return "\n".join([
+        "* load the idle trim inputs like the top level",
+        f"XD{positive} {positive} vdd vdd vdd {device}",
+        f"XD{negative} {negative} vdd vdd vdd {device}",
+    ])
+
+
 def setup_so2():
     """SO2 in ph2: C4 in feedback, C3 from out1 at VDD, out2 into the live SO3's virtual ground."""
-    lines = [".subckt loop_so2 xp xn yp yn cmx cmy vdd vss", common("vbt")]
+    lines = [".subckt loop_so2 xp xn yp yn cmx cmy vdd vss", common("vbt"), idle_trim("trp", "trn")]
     lines += [
         "* connect C3 and C4 to the virtual ground, out1 off at VDD",
         "Xcaps2 vdd vdd xp xn vdd c3_p c3_n c4_p c4_n caps_so2",
@@ -166,6 +174,7 @@ def setup_so2():
         "",
         "* run SO3 on with its own loads and fixtures",
         "Xso3 vg3p vg3n out3p out3n vdd vss vss trp3 trn3 vbt vbp vbn vdd vss cm3 cm3 so_opamp_cmbreak",
+        idle_trim("trp3", "trn3"),
         f"Lvg3p vg3p vcmi {INDUCTOR}",
         f"Lvg3n vg3n vcmi {INDUCTOR}",
         f"Lout3p out3p half {INDUCTOR}",
@@ -183,7 +192,7 @@ def setup_so2():
 
 def setup_so3():
     """SO3 in ph2: Cint3 in feedback, C6 and Cc6 from out2 and ph2d, out3 into Cf and the next stage."""
-    lines = [".subckt loop_so3 xp xn yp yn cmx cmy vdd vss", common("vbt")]
+    lines = [".subckt loop_so3 xp xn yp yn cmx cmy vdd vss", common("vbt"), idle_trim("trp", "trn")]
     lines += [
         "* connect C6 and Cc6 to the virtual ground, SO2 on at VDD/2, ph2d high",
         "Xcaps3 half half xp xn vdd c6_p c6_n vgp vgn caps_so3",

@@ -42,7 +42,7 @@ XRc vcmi vss vss rppd w=0.5u l=190u
 
 * first-stage replica: one side of the op-amp at balance, its diode and cross device both diode-connected
 XMpo o1r vbt vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMlso o1r vdd dr vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlso o1r vdd dr vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMldo dr dr vss vss sg13_lv_nmos w=3u l=8u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMlxo dr dr vss vss sg13_lv_nmos w=2.7u l=8u as=0.92p ad=0.92p ps=6.08u pd=6.08u
 
@@ -51,7 +51,7 @@ XMlxo dr dr vss vss sg13_lv_nmos w=2.7u l=8u as=0.92p ad=0.92p ps=6.08u pd=6.08u
 * diode-connected sink would hold it near 0.3 V instead, and the drivers' drain-induced lowering at L = 1 um
 * would then put the outputs about 0.2 V low.
 XMpr rx vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMdr rx o1r csr vss sg13_lv_nmos w=1.1u l=1u ng=2 as=0.37p ad=0.37p ps=2.88u pd=2.88u
+XMdr rx o1r csr vss sg13_lv_nmos w=1.55u l=1u ng=2 as=0.527p ad=0.527p ps=3.78u pd=3.78u
 XMkr rx vbn csr vss sg13_lv_nmos w=3u l=1u ng=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMswr csr vdd vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 

@@ -54,16 +54,16 @@ XMlxp dp dn vss vss sg13_lv_nmos w=2.7u l=8u as=0.92p ad=0.92p ps=6.08u pd=6.08u
 XMlxn dn dp vss vss sg13_lv_nmos w=2.7u l=8u as=0.92p ad=0.92p ps=6.08u pd=6.08u
 
 * load switches, open while off
-XMlsp o1p ond dp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMlsn o1n ond dn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlsp o1p ond dp vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMlsn o1n ond dn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * output sources, never switched, 14 uA each, eight fingers of the vbp diode
 XMsrcp outp vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 XMsrcn outn vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
 * drivers, eight fingers against the replica's two
-XMdrp outp o1p csp vss sg13_lv_nmos w=4.4u l=1u ng=8 as=1.5p ad=1.5p ps=10.48u pd=10.48u
-XMdrn outn o1n csn vss sg13_lv_nmos w=4.4u l=1u ng=8 as=1.5p ad=1.5p ps=10.48u pd=10.48u
+XMdrp outp o1p csp vss sg13_lv_nmos w=6.2u l=1u ng=8 as=2.108p ad=2.108p ps=14.08u pd=14.08u
+XMdrn outn o1n csn vss sg13_lv_nmos w=6.2u l=1u ng=8 as=2.108p ad=2.108p ps=14.08u pd=14.08u
 
 * common-mode sinks, eight fingers against the replica's two
 * The replica's sink sets the held level of all three op-amps, so its fingers are 1.5 um wide for matching.
@@ -76,8 +76,8 @@ XMswn csn on vss vss sg13_lv_nmos w=10u l=0.13u ng=8 as=3.4p ad=3.4p ps=20.68u p
 
 * Miller compensation, 0.67 pF, with 35 kOhm rppd nulling resistors that put the zero under the second pole
 * Nine units keep SO3's phase margin near 60 deg at ff, 1.3 V, 0 C, where the first stage is fastest.
-XRzp o1p mzp vss rppd w=1u l=135u
-XRzn o1n mzn vss rppd w=1u l=135u
+XRzp o1p mzp vss rppd w=1u l=120u
+XRzn o1n mzn vss rppd w=1u l=120u
 XCcp0 mzp outp cap_cmim w=7u l=7u
 XCcp1 mzp outp cap_cmim w=7u l=7u
 XCcp2 mzp outp cap_cmim w=7u l=7u
