@@ -54,6 +54,8 @@ XMlxp dp dn vss vss sg13_lv_nmos w=2.7u l=8u as=0.92p ad=0.92p ps=6.08u pd=6.08u
 XMlxn dn dp vss vss sg13_lv_nmos w=2.7u l=8u as=0.92p ad=0.92p ps=6.08u pd=6.08u
 
 * load switches, open while off
+* At 2u/0.13u the replica's switch dropped about 80 mV at ss, 0.95 V, 0 C and its mismatch cut the sinks off
+* in one bias draw of 100. Two fingers of 2u halve the drop, and the replica takes the same switch.
 XMlsp o1p ond dp vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMlsn o1n ond dn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -62,6 +64,8 @@ XMsrcp outp vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=80.68u
 XMsrcn outn vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
 * drivers, eight fingers against the replica's two
+* 6.2u raises the second pole under SO3's load and still leaves the sinks about 13% of the source
+* current at ff, 1.3 V, 70 C (replica, nominal). Wider drivers starved the sinks there under mismatch.
 XMdrp outp o1p csp vss sg13_lv_nmos w=6.2u l=1u ng=8 as=2.108p ad=2.108p ps=14.08u pd=14.08u
 XMdrn outn o1n csn vss sg13_lv_nmos w=6.2u l=1u ng=8 as=2.108p ad=2.108p ps=14.08u pd=14.08u
 
@@ -74,8 +78,9 @@ XMkn outn cmfb csn vss sg13_lv_nmos w=12u l=1u ng=8 as=4.08p ad=4.08p ps=24.68u 
 XMswp csp on vss vss sg13_lv_nmos w=10u l=0.13u ng=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMswn csn on vss vss sg13_lv_nmos w=10u l=0.13u ng=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* Miller compensation, 0.67 pF, with 35 kOhm rppd nulling resistors that put the zero under the second pole
-* Nine units keep SO3's phase margin near 60 deg at ff, 1.3 V, 0 C, where the first stage is fastest.
+* Miller compensation, 0.67 pF, with 31 kOhm rppd nulling resistors that put the zero under the second pole
+* A longer resistor helps SO3's margin at ss MOS with bcs passives but slows SO2, whose loop is the most
+* damped, past 360 ns at ss, 0.95 V, 0 C.
 XRzp o1p mzp vss rppd w=1u l=120u
 XRzn o1n mzn vss rppd w=1u l=120u
 XCcp0 mzp outp cap_cmim w=7u l=7u
