@@ -27,9 +27,37 @@ not traced), so the attempts that meet the margin move the settling row over or 
 both rows at the points run, by 1.2 deg and 3%; it was not taken, since it trades the margin of one row for the
 other's and was not run at the other points.
 
+## Attempts after the common-mode repair
+
+The common-mode repair (five-unit Cs and Cls, 12 um sinks and a three-finger `vbp` diode, record "Output common mode")
+loads each output with more capacitance and took SO3's margin at ss MOS with bcs passives to 50.8 deg, and the
+least margin at the 12 points to 57.7 deg. It also shortened the turn-on transient, so wider drivers no longer pull
+the common mode off (5.8u drivers with 30 kOhm: 11.7 mV at ff, 1.3 V, 70 C, against 30.2 mV before). Each attempt
+below was run on a scratch copy with the `loop` bench at the crossing (1.1 V, 27 C), the `settle` bench at ss,
+0.95 V, 0 C for SO2's settling, and the `bias_op` deck at ff, 1.3 V, 70 C for `vbn`, where the drivers take most of
+the source current. All figures are from the schematic.
+
+| Drivers | Rz | SO3 PM at ss MOS, bcs (deg) | SO2 settling at ss, 0.95 V, 0 C (ns) | `vbn` at ff, 1.3 V, 70 C (V) |
+|---|---|---|---|---|
+| 4.4u | 35 kOhm | 50.8 | 313 to 330 (four points) | 0.186 |
+| 5.8u | 30 kOhm | 55.0 | not run | 0.152 |
+| 6.2u | 30 kOhm | 56.7 | 335.2 | 0.137 |
+| 6.2u | 32 kOhm | 58.0 | not run | 0.137 |
+| 6.2u | 35 kOhm | 59.2 | 367.0 | 0.137 |
+| 6.4u | 31 kOhm | 58.2 | 346.6 | not run |
+| 6.6u | 30 kOhm | 58.3 | 341.7 | 0.114 |
+| 6.6u | 35 kOhm | 60.7 | 372.6 | 0.114 |
+| 7.5u | 35 kOhm | 63.7 | 382.5 | 0.005, sinks off |
+
+At 7.5u the replica's drivers took the whole source current, `vbn` fell to 5 mV and `settle` read 126 mV of
+common-mode error at ff, 1.3 V, 70 C. A nulling resistor above about 31 kOhm puts SO2 past 360 ns. Over 100 bias
+draws at ff, 1.3 V, 70 C (seeds 460001 to 460100) the lowest `vbn` was 0.043 V with 6.6u drivers and 0.102 V with
+6.2u. Widening the load switches to two fingers of 2u (failure note "The replica turns the sinks off under
+mismatch") cost SO3 about 1 deg at the crossing.
+
 ## Status
 
-Not mended. Raising the second pole through wider drivers met the margin, but put the turn-on common mode 28 mV
-or more from VDD/2 at ff, 1.3 V, 70 C, against 24.5 mV now and the limit of 30 mV (failure note "Wider drivers trade the phase margin against the turn-on common
-mode"). The op-amp keeps 9 Miller units and 35 kOhm, and the case stays listed under `crossings` in
-`signoff/pending`.
+Mended by raising the second pole. The drivers are 6.2u (eight fingers) and the nulling resistors 31 kOhm
+(`l=120u`). With the two-finger load switches SO3 has 56.4 deg at ss MOS with bcs passives and the filter 70.7
+deg at ff MOS with wcs passives, and the `loop` bench gives 63.3 to 68.6 deg at the 12 points. The margin the
+layout may take is recorded by `make margin-budget` (`doc/layout-budget.md`).

@@ -18,7 +18,10 @@ The failure note "The loop bench combines four differently mismatched copies und
 state (`cmfb` at 0.5 uV in one copy) and put it down to the bench. The bench did mix copies, but the state
 itself belongs to one draw of the bias cell.
 
-Not mended. The replica's share of current is set by the first-stage replica (`XMpo`, `XMldo`, `XMlxo`) and the
-two 0.55 um driver fingers of `XMdr`, whose mismatch is large for their area. A mend could give the replica
-driver more area in the same finger geometry as the op-amp's drivers, or bound `vbn` from below, and must then be
-run through `make loop-mismatch` and `make cm-mismatch`.
+Mend: the first-stage replica's load switch `XMlso` (2u/0.13u, gate at VDD) dropped about 80 mV at ss, 0.95 V,
+0 C, where its overdrive is small, and its threshold mismatch moved `o1r` with it. In the failing draw of a
+100-draw `bias_op` run (seed 460002, ss, 0.95 V, 0 C, with 6.6u drivers) `o1r` sat at 0.447 V over 0.364 V on the
+load. Two fingers of 2u in the replica and in the op-amp's own load switches halve the drop and took `vbn` from
+0.325 V mean, 41 mV sigma, one draw at 0 V, to 0.348 V mean, 3.9 mV sigma, lowest 0.338 V over the same 100 draws
+(schematic). Four fingers gave 3.5 mV sigma but cost SO3 1.7 deg of phase margin at ss MOS with bcs passives.
+`make loop-mismatch` and `make cm-mismatch` were run again on the mended circuit (`doc/mismatch.md`).

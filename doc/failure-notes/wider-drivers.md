@@ -46,7 +46,8 @@ and 72.5 deg at ff MOS with wcs passives) and through the settle bench at ss, 1.
 
 ## Status
 
-Not mended. The op-amp keeps its 4.4u/1u drivers and 35 kOhm nulling resistors. Raising the second pole through
-the drivers needs the turn-on transient mended first, in the common-mode network's level shift (`Cls`) or in the
-first stage's turn-on, so that a stronger driver does not pull the common mode under VDD/2. Attempt B then
-meets the phase margin targets with no room at the crossing.
+Mended. The turn-on transient was the `vbp` line recovering from each clock edge, not the drivers themselves
+(record "Output common mode"). With the three-finger `vbp` diode and five-unit Cs and Cls, 5.8u drivers left the
+common mode 11.7 mV from VDD/2 at ff, 1.3 V, 70 C. The op-amp now takes 6.2u drivers with 31 kOhm nulling
+resistors, and the limit on the width moved to the sinks' share of the source current at ff, 1.3 V, 70 C (failure
+note "Phase margin at slow transistors and fast passives").
