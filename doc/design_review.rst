@@ -150,8 +150,8 @@ The first whole circuit was reviewed against its own CI run. Five serious cases 
      - The replica is built from the op-amp's own fingers (a quarter of the output stage) and the first-stage
        replica from the real load devices. An amplifier sets ``vbn`` so that the replica's output sits at VDD/2,
        so no scaling for drain voltage is left.
-     - ``settle`` ``cm_end_*_mv`` at the 12 points (CI) and ``make cm-mismatch`` on 10 seeds at ss, 0.95 V,
-       0 C and ff, 1.3 V, 70 C (``doc/mismatch.md``).
+     - ``settle`` ``cm_end_*_mv`` at the 12 points (CI). Under mismatch the replica did not yet hold the common
+       mode (S1 below).
    * - R4. SO3's virtual-ground common mode recovered from about 0.7 V over about 14 cycles, so ``startup``
        missed for a second cause.
      - serious
@@ -186,3 +186,68 @@ The first whole circuit was reviewed against its own CI run. Five serious cases 
      - minor
      - The bench holds them at 0.70 V, the pair's source voltage at ss, 0.95 V, 0 C.
      - ``benches/trim_dac.sp``, run by hand at the crossings.
+
+Review of the repaired op-amp
+-----------------------------
+
+The repaired op-amp was reviewed against its CI run, with mismatch draws and an inner point that the project's
+runs do not use. Four serious cases (S1 to S4) and five smaller ones (S5 to S9) were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1. Under other mismatch draws ``settle`` read 13 to 40 mV and ``startup`` 10 to 39 mV of common-mode
+       error at ss, 0.95 V, 0 C, against 30 mV. A slow tail after turn-on (17 to 30 mV at 100 ns at ff, 1.3 V,
+       70 C) added to an 11 to 18 mV sigma of each op-amp's level.
+     - serious
+     - The tail was ``vbp`` recovering from each clock edge through the sources' gate-drain capacitance. Its
+       diode now runs three source fingers (recovery about 40 ns). The group run found the first-stage replica
+       largest, and within it the load switch, which dropped about 80 mV at ss, 0.95 V, 0 C. Two-finger load
+       switches in the replica and the op-amp, two-finger ``vbt`` and ``vbt1`` diodes, 12 um sinks.
+     - ``make cm-groups`` and ``make cm-mismatch`` (20 seeds at ss, 0.95 V, 0 C and ff, 1.3 V, 70 C,
+       ``doc/mismatch.md``); ``settle`` and ``startup`` at the 12 points (CI).
+   * - S2. The common mode moved about 4 mV for each fF of coupling from ``cmfb`` to ``on``, and a 10 fF free
+       square set its level.
+     - serious
+     - Cs and Cls grew from two to five units a side, and the trim capacitor is a fifth of a unit.
+     - ``make cm-coupling`` (``doc/common-mode.md``): 1.54 mV/fF at ff, 1.3 V, 70 C, from 3.74. The drawn
+       op-amp's coupling is checked on its extraction.
+   * - S3. The trim step rose about 11% from 0.95 V to 1.3 V, so a held code would move a part needing 13 mV
+       of correction by about 0.7 mV.
+     - serious
+     - The ``itrim`` mirror's drain followed VDD. A cascode now holds it, and the unit is 3 iref/160 so that the
+       range keeps 4 sigma at ff.
+     - ``trim`` prints ``step_supply_pct`` at every point (CI: -1.12% to +1.15%); the remainder is counted in
+       ``doc/held-offset.md``.
+   * - S4. SO3 had 51.9 deg at ss transistors with bcs passives, and the extraction will add capacitance on o1
+       and the outputs.
+     - serious
+     - The drivers grew from 4.4u to 6.2u (eight fingers) for the second pole, and the nulling resistor moved
+       to 31 kOhm. Wider drivers starve the sinks at ff, 1.3 V, 70 C.
+     - ``loop`` at the 12 points (CI: 63.3 deg or more); ``make crossings`` (``doc/crossings.md``);
+       ``make margin-budget`` (``doc/layout-budget.md``) for the margin lost per added capacitance.
+   * - S5. The trim bench left the closed loop's 1/(1 + A beta) in each bit weight and read the step 1 to 3% low.
+     - minor
+     - Each weight is corrected with SO1's measured gain.
+     - ``tests/test_trimbench.py``.
+   * - S6. The loop bench's four injection copies drew their mismatch independently.
+     - minor
+     - One copy of each op-amp's setup takes every injection, switched by ``alter`` between four AC runs.
+     - ``tests/test_loop.py`` and ``make loop-mismatch`` (``doc/mismatch.md``).
+   * - S7. The documents gave the cross-coupled load as 0.75 of the diode, where the netlist has 0.9.
+     - minor
+     - The documents give 0.9.
+     - ``doc/mismatch.md`` and the plan-review table above.
+   * - S8. SO2's and SO3's trim inputs floated at the top level.
+     - minor
+     - Each takes the drains of six off pMOS, the load the DAC's steering devices put on SO1's.
+     - ``spice/rajah.sp``; the ``loop`` bench loads them the same way.
+   * - S9. Stale comments on the trim step and the bias currents.
+     - minor
+     - The comments give the measured step and the present mirror currents.
+     - ``spice/so_opamp.sp`` and ``spice/bias.sp``.

@@ -3,7 +3,9 @@
 .subckt bias iref vbt vbt1 vbp vbn vcmi itrim vdd vss
 
 * Every mirror is built from equal fingers, because narrow devices in this kit carry visibly less current
-* per micron than wide ones. nMOS finger 0.5u/4u carries 0.125 uA, pMOS tail finger 2u/2u 0.5 uA.
+* per micron than wide ones. nMOS finger 0.5u/4u carries 0.125 uA, pMOS tail finger 2u/2u 0.5 uA, by ratio.
+* At tt, 1.1 V, 27 C the mirrors run about 16% over that (sweeps/bias_op.sp): vbt 1.16 uA, vbt1 0.88 uA,
+* vbp 6.13 uA, vcmi 2.37 uA, itrim 0.38 uA.
 
 * reference diode, 1 uA in
 XMn0 iref iref vss vss sg13_lv_nmos w=4u l=4u ng=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u

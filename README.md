@@ -17,46 +17,41 @@ current trim on the first op-amp's input pair takes out the output offset; its b
 
 ## Results
 
-All figures come from the CI run of commit bbc6db3 (`.ci/run` in a fresh clone with an empty HOME, schematic),
+All figures come from the CI run of commit 4bbb3f6 (`.ci/run` in a fresh clone with an empty HOME, schematic),
 over tt, ss and ff at 0.95 V and 1.3 V and 0 C and 70 C (12 points), unless the row names fewer. That run ended
-SIGNOFF OPEN (exit 0) in 35.4 minutes (2125 s). Every transient ran to its end: the stops of earlier runs came
-from the clock generator's `ph2d` latch, which is gone (failure note "Whole-filter transients stop with a time
-step too small"). The rows left open need the real-number model and the trim search. The clean-clone CI run
-of commit 2ddc4c9, which changes only how the sweep records import their scripts, gave every figure the same and
-ended SIGNOFF OPEN (exit 0) in 32.0 minutes (1921 s).
+SIGNOFF OPEN (exit 0) in 33.8 minutes (2029 s). The rows left open need the real-number model and the trim search.
 
 | Row | Specification's limit | Result on the schematic | Status |
 |---|---|---|---|
-| `main_typical` | 5 kHz error 10% or less, tt | 1.00% | met |
-| `main_corners` | 10% or less, every point | 0.95% to 1.35% | met |
-| `f3db` | 9.2 kHz to 10.8 kHz | 9.98 kHz to 10.09 kHz | met |
-| `gain` | -0.3 dB to 0.3 dB | -0.043 dB to +0.045 dB | met |
-| `settling` | 400 ns or less | 226 ns to 327 ns | met |
-| `cm_turn_on` | 30 mV or less, 100 ns after turn-on | 13.8 mV to 24.5 mV | met |
-| `pm_diff` | 55 deg or more | 59.0 deg to 71.6 deg | met |
-| `pm_cm` | 55 deg or more | 116.5 deg to 134.7 deg | met |
-| `startup` | 30 mV or less from the tenth cycle | 12.3 mV to 23.8 mV | met |
-| `supply_current` | 100 uA or less, tt, 1.0 V | 79.7 uA (the plan's budget is 80 uA) | met |
-| `trim_step` | 0.8 mV or less, 3 samples a point | 0.57 mV to 0.74 mV | met |
-| `offset_untrimmed` | reported | 4.43 mV sigma over 20 samples, tt | reported |
-| `trim_range` | reported, goal 4 sigma | 19.5 mV mean over 20 samples, 4.40 sigma of the untrimmed offset | goal met |
+| `main_typical` | 5 kHz error 10% or less, tt | 0.95% | met |
+| `main_corners` | 10% or less, every point | 0.90% to 1.24% | met |
+| `f3db` | 9.2 kHz to 10.8 kHz | 10.00 kHz to 10.11 kHz | met |
+| `gain` | -0.3 dB to 0.3 dB | -0.015 dB to +0.049 dB | met |
+| `settling` | 400 ns or less | 243 ns to 340 ns | met |
+| `cm_turn_on` | 30 mV or less, 100 ns after turn-on | 5.2 mV to 11.8 mV | met |
+| `pm_diff` | 55 deg or more | 63.3 deg to 68.6 deg | met |
+| `pm_cm` | 55 deg or more | 115.0 deg to 128.5 deg | met |
+| `startup` | 30 mV or less from the tenth cycle | 5.3 mV to 11.7 mV | met |
+| `supply_current` | 100 uA or less, tt, 1.0 V | 85.7 uA | met |
+| `trim_step` | 0.8 mV or less, 3 samples a point | 0.60 mV to 0.76 mV | met |
+| `offset_untrimmed` | reported | 4.23 mV sigma over 20 samples, tt | reported |
+| `trim_range` | reported, goal 4 sigma | 20.2 mV mean over 20 samples, 4.77 sigma of the untrimmed offset | goal met |
 | `offset_trimmed`, `offset_held` | 0.5 mV, 1 mV | not measured: the trim search runs on the model, not built yet | listed |
 | `thd`, `model_agreement` | -60 dB, 3% | not measured: the model is not built yet | listed |
-| `noise` (stretch) | 60 uVrms | 337 uVrms (an estimate from .noise and kT/C) | stretch, missed |
+| `noise` (stretch) | 60 uVrms | 331 uVrms (an estimate from .noise and kT/C) | stretch, missed |
 
-The repaired op-amp keeps its Miller charge across the off phase, so the output common mode is within 25 mV of
-VDD/2 100 ns after turn-on at every point, against 37 to 82 mV before. The loop gains are 37 to 48 dB (`loop`
-bench), an op-amp gain of about 250, and the capacitor ratios are set for it. SO1's input offset is 0.73 mV sigma
-(`make offset-groups`, `doc/mismatch.md`), and the whole filter's untrimmed output offset 4.4 mV sigma.
+The trim bench also prints how far each sample's trim step moves from its value at 1.1 V (`step_supply_pct`,
+reported only). In the same run it stayed within -1.12% to +1.15% at the 12 points (3 samples each), and the
+mean step (`lsb_supply_pct`) within -1.00% to +1.08%. The `itrim` mirror is cascoded for this. Before, the step
+rose by about 11% from 0.95 V to 1.3 V (failure note "The trim step rose 10% from 0.95 V to 1.3 V").
 
-The sweeps outside CI ran on this circuit (records in `doc/`, each naming its command) and leave four items open,
-each listed in `signoff/pending`: at ss transistors with fast (bcs) passives SO3's phase margin is 51.9 deg
-(`doc/crossings.md`, failure note "Phase margin at slow transistors and fast passives"); the output common mode at
-the phase ends has 11 to 18 mV sigma under mismatch, most of it from the bias cell's replica; the capacitor
-mismatch drift from 1.1 V to 1.3 V is 0.89 mV at three sigma, over the held-offset budget; and the `loop` bench, whose four
-injection copies draw their mismatch independently, stopped on one of 200 mismatch samples (failure note "The
-loop bench combines four differently mismatched copies under mismatch"), so its mismatch record waits for a bench
-that injects into one copy. The design failures met so far are in `doc/failure-notes/`.
+The op-amp keeps its Miller charge across the off phase, so its outputs come down to VDD/2 on that charge at
+turn-on. Each clock edge kicks `vbp` through the output sources, and the three-finger `vbp` diode brings it back
+within about 40 ns, so the common mode is within 12 mV of VDD/2 100 ns after turn-on at every point. The drivers
+are sized for the second pole under SO3's load, which leaves the phase margin 63 deg or more at the 12 points
+for the layout to spend (`make margin-budget`, `doc/layout-budget.md`).
+
+SWEEPS_PARAGRAPH
 
 The schematic is hand-written SPICE with junction areas and estimated wire loads, simulated in ngspice 45 with the
 kit's models. No figure comes from a drawn layout or from the real-number model, which do not exist yet.
@@ -65,7 +60,7 @@ kit's models. No figure comes from a drawn layout or from the real-number model,
 
 The plot shows the differential input (a 0.2 V, 5 kHz tone from 10.2 us with a 0.2 V step at 30.2 us) and out3
 sampled at the end of each ph2, the only phase in which it is valid, from a `response` run at tt, 1.1 V, 27 C on the
-schematic (the `tt` run of the CI run of commit bbc6db3, drawn by `tools/plot_response.py`).
+schematic (the `tt` run of the CI run of commit 4bbb3f6, drawn by `tools/plot_response.py`).
 
 ## Getting started
 
@@ -144,17 +139,16 @@ Outputs are judged only in their own op-amp's on phase. The measurement code is 
 ## Simulator cost
 
 The sign-off runs `reltol=5e-4 abstol=1e-11 vntol=1e-5 method=gear` (`doc/simulator-settings.md`). In the CI run
-of commit bbc6db3, with eight runs at once on the eight cores, the runs took:
+of commit 4bbb3f6, with eight runs at once on the eight cores, the runs took:
 
 | Bench | Runs | Wall time a run | A simulated cycle |
 |---|---|---|---|
-| `response` | 13 | 430 s to 609 s | 3.9 s |
-| `settle` | 12 | 257 s to 344 s | 4.0 s |
-| `startup` | 12 | 138 s to 183 s | 3.8 s |
-| `supply` | 1 | 169 s | 3.4 s |
-| `trim` | 56 | 1 s to 184 s | DC points and 20 transients |
-| `loop`, `noise` | 13 | 4 s to 8 s | AC |
+| `response` | 13 | 399 s to 528 s | 3.0 s to 4.0 s |
+| `settle` | 12 | 251 s to 393 s | 3.3 s to 5.2 s |
+| `startup` | 12 | 136 s to 176 s | 3.3 s to 4.3 s |
+| `supply` | 1 | 190 s | 3.8 s |
+| `trim` | 56 | 2 s to 185 s | DC points and 20 transients |
+| `loop`, `noise` | 13 | 4 s to 10 s | AC |
 
 The times are read from each run folder's first and last file, so they include the post-processing. The whole CI
-run took 35.4 minutes (`.ci/run` prints its wall time), inside the 45 minutes allowed but over the 30 aimed at,
-now that every transient runs to its end.
+run took 33.8 minutes (`.ci/run` prints its wall time), inside the 45 minutes allowed but over the 30 aimed at.
