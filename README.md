@@ -84,11 +84,14 @@ The longer sweeps run outside CI, each with its own make target, and write their
 | Target | Run | Record |
 |---|---|---|
 | `make offset-groups` | SO1's DC offset, 20 seeds, one device group mismatched at a time | `doc/mismatch.md` |
-| `make cm-mismatch` | each op-amp's common mode at its phase ends, 10 seeds, ss 0.95 V 0 C and ff 1.3 V 70 C | `doc/mismatch.md` |
+| `make cm-groups` | each op-amp's common mode at 100 ns and at the phase end, one device group mismatched at a time, ss 0.95 V 0 C | `doc/mismatch.md` |
+| `make cm-mismatch` | `settle` and `startup` over 20 seeds at ss 0.95 V 0 C and ff 1.3 V 70 C, each op-amp's common-mode error | `doc/mismatch.md` |
+| `make cm-coupling` | the common mode's shift per fF from `cmfb` to `on`, from a netlist copy with an added capacitor | `doc/common-mode.md` |
 | `make loop-mismatch` | the `loop` bench over 200 samples at the point of least latch margin | `doc/mismatch.md` |
 | `make settle-trim-codes` | the `settle` bench at codes 0 and 63 | `doc/mismatch.md` |
 | `make held-offset-caps` | capacitor-mismatch offset at 1.1 V and 1.3 V, 12 seeds | `doc/held-offset.md` |
 | `make crossings` | each block's shortest bench at the crossings | `doc/crossings.md` |
+| `make margin-budget` | phase margin lost per capacitance added on o1 and on the outputs, at each op-amp's worst point | `doc/layout-budget.md` |
 
 ## Blocks
 
@@ -96,7 +99,7 @@ The longer sweeps run outside CI, each with its own make target, and write their
 |---|---|---|
 | `rajah` (top) | `inp inn outp outn clk iref rst t0 t1 t2 t3 t4 t5 vdd vss` | 38 nMOS switches, cell instances, wire loads |
 | `so_opamp` | `inp inn outp outn on onb hold trp trn vbt vbp vbn vdd vss` | two-stage switched op-amp with charge-sharing CMFB |
-| `trim_dac` | `t0 t1 t2 t3 t4 t5 trp trn itrim vdd vss` | six steered binary currents of iref/64 per unit |
+| `trim_dac` | `t0 t1 t2 t3 t4 t5 trp trn itrim vdd vss` | six steered binary currents of 3 iref/160 per unit |
 | `clkgen` | `clk ph1 ph1b ph1e ph2 ph2b ph2e ph2d vdd vss` | non-overlapping phases, early phases, drivers |
 | `bias` | `iref vbt vbt1 vbp vbn vcmi itrim vdd vss` | mirrors, op-amp replica and its amplifier for `vbn`, `vcmi` |
 | `caps_so1`, `caps_so2`, `caps_so3` | plates by name | 7 um x 7 um `cap_cmim` units (`tools/caps.py`) |
@@ -108,7 +111,8 @@ with the outputs through the Miller capacitors. At turn-on the output stage star
 back on that stored charge, and the first stage follows 10 to 40 ns later. The level-shift capacitor injects
 Cls VDD into `cmfb`, and charge sharing with the two sense capacitors brings the output common mode down to VDD/2.
 `cmfb` is held at `vbn` by the early clock of the off phase. The bias cell sets `vbn` with an amplifier that holds
-a quarter-size replica of the output stage at VDD/2.
+a quarter-size replica of the output stage at VDD/2, whose driver's gate comes from a replica of the first stage
+built from the op-amp's own load devices and load switch.
 
 Hold `rst` high at power-up. While it is high, each virtual ground is tied to `vcmi` in its own op-amp's on phase,
 so the integrators start empty. Release it after the clock has run for two cycles or more.
@@ -124,8 +128,8 @@ bit steers its current into the side of SO1's input pair that moves the output d
 | `settle` | deck, 0.5 V step reversed at cycle 21, 0.1% band of each phase's final value | `settle_ns cm_error_mv` | 76 |
 | `startup` | deck, 2 us supply ramp, reset released at cycle 2.7 | `cm_error_mv`, virtual-ground common modes | 41 |
 | `supply` | deck, half-scale 5 kHz tone | `idd_ua` | 50 |
-| `loop` | command, double injection in the on state | `pm_diff_deg pm_cm_deg` | AC |
-| `trim` | command, DC bit weights and filter transient | `untrimmed_mv step_mv range_mv` | 60 at tt |
+| `loop` | command, double injection in the on state, one copy of each op-amp and four AC runs | `pm_diff_deg pm_cm_deg` | AC |
+| `trim` | command, DC bit weights corrected for SO1's loop gain, also at 1.1 V, and filter transient | `untrimmed_mv step_mv range_mv step_supply_pct` | 45 at tt |
 | `noise` | command, `.noise` per op-amp plus kT/C | `input_uvrms` (an estimate) | AC |
 | `clkgen`, `trim_dac` | block decks, run by hand at the crossings | dead times, widths, bit weights | 4, DC |
 
