@@ -43,7 +43,10 @@ SIGNOFF OPEN (exit 0) in 33.8 minutes (2029 s). The rows left open need the real
 The trim bench also prints how far each sample's trim step moves from its value at 1.1 V (`step_supply_pct`,
 reported only). In the same run it stayed within -1.12% to +1.15% at the 12 points (3 samples each), and the
 mean step (`lsb_supply_pct`) within -1.00% to +1.08%. The `itrim` mirror is cascoded for this. Before, the step
-rose by about 11% from 0.95 V to 1.3 V (failure note "The trim step rose 10% from 0.95 V to 1.3 V").
+rose by about 11% from 0.95 V to 1.3 V (failure note "The trim step rose 10% from 0.95 V to 1.3 V"). At each
+process corner's trim point (27 C, 1.1 V) the range over 20 samples has a mean of 18.4 mV at ff and 21.9 mV at
+ss (`signoff sim signoff/rajah.toml trim --corner ff --at vdd=1.1 --at temp=27`, and the same at ss, at commit
+4bbb3f6), 4.36 and 5.18 times the untrimmed sigma at tt.
 
 The op-amp keeps its Miller charge across the off phase, so its outputs come down to VDD/2 on that charge at
 turn-on. Each clock edge kicks `vbp` through the output sources, and the three-finger `vbp` diode brings it back
