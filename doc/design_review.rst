@@ -215,7 +215,7 @@ runs do not use. Four serious cases (S1 to S4) and five smaller ones (S5 to S9) 
        square set its level.
      - serious
      - Cs and Cls grew from two to five units a side, and the trim capacitor is a fifth of a unit.
-     - ``make cm-coupling`` (``doc/common-mode.md``): 1.54 mV/fF at ff, 1.3 V, 70 C, from 3.74. The drawn
+     - ``make cm-coupling`` (``doc/common-mode.md``): 1.42 mV/fF at ff, 1.3 V, 70 C, from 3.74. The drawn
        op-amp's coupling is checked on its extraction.
    * - S3. The trim step rose about 11% from 0.95 V to 1.3 V, so a held code would move a part needing 13 mV
        of correction by about 0.7 mV.
