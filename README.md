@@ -100,7 +100,7 @@ The longer sweeps run outside CI, each with its own make target, and write their
 
 | Cell | Ports | Contents |
 |---|---|---|
-| `rajah` (top) | `inp inn outp outn clk iref rst t0 t1 t2 t3 t4 t5 vdd vss` | 38 nMOS switches, cell instances, wire loads |
+| `rajah` (top) | `inp inn outp outn clk iref rst t0 t1 t2 t3 t4 t5 vdd vss` | 38 nMOS switches, idle trim-input loads of SO2 and SO3, cell instances, wire loads |
 | `so_opamp` | `inp inn outp outn on onb hold trp trn vbt vbp vbn vdd vss` | two-stage switched op-amp with charge-sharing CMFB |
 | `trim_dac` | `t0 t1 t2 t3 t4 t5 trp trn itrim vdd vss` | six steered binary currents of 3 iref/160 per unit |
 | `clkgen` | `clk ph1 ph1b ph1e ph2 ph2b ph2e ph2d vdd vss` | non-overlapping phases, early phases, drivers |
