@@ -38,39 +38,39 @@ Each figure is the RMS distance in mV of a group's run from the same seed's run 
 
 | Group | Devices | Cell | Count | SO1 100 ns (mV) | SO1 end (mV) | SO2 100 ns (mV) | SO2 end (mV) | SO3 100 ns (mV) | SO3 end (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| `bias_first_stage_replica` | first-stage replica | bias | 4 | 10.06 | 9.98 | 9.97 | 10.00 | 10.33 | 10.04 |
-| `bias_output_stage_replica` | output-stage replica | bias | 4 | 4.79 | 4.78 | 4.78 | 4.79 | 4.91 | 4.80 |
-| `XM_load_switches` | load switches | so_opamp | 2 | 3.81 | 3.86 | 2.05 | 2.01 | 1.91 | 1.56 |
-| `bias_vbt_mirror` | vbt mirror | bias | 2 | 3.51 | 3.45 | 0.33 | 0.36 | 0.01 | 0.16 |
-| `bias_vbt1_mirror` | vbt1 mirror | bias | 2 | 2.87 | 2.86 | 0.00 | 0.01 | 0.07 | 0.01 |
-| `XMk` | common-mode sinks | so_opamp | 2 | 0.82 | 0.77 | 1.10 | 1.11 | 0.75 | 0.76 |
-| `XMdr` | drivers | so_opamp | 2 | 0.71 | 0.69 | 0.89 | 0.89 | 0.66 | 0.66 |
-| `bias_itrim_mirror` | itrim mirror | bias | 2 | 0.89 | 0.84 | 0.01 | 0.00 | 0.09 | 0.01 |
-| `XMtail` | tail | so_opamp | 1 | 0.42 | 0.41 | 0.86 | 0.85 | 0.47 | 0.40 |
-| `XC` | capacitors | so_opamp | 35 | 0.54 | 0.53 | 0.19 | 0.19 | 0.20 | 0.23 |
-| `XMsrc` | output sources | so_opamp | 2 | 0.25 | 0.24 | 0.50 | 0.50 | 0.45 | 0.41 |
-| `XM_tail_and_trim_switches` | tail and trim switches | so_opamp | 7 | 0.27 | 0.05 | 0.12 | 0.03 | 0.49 | 0.03 |
-| `XMld` | first-stage load diodes | so_opamp | 2 | 0.25 | 0.27 | 0.37 | 0.36 | 0.35 | 0.30 |
-| `XMlx` | first-stage cross devices | so_opamp | 2 | 0.22 | 0.25 | 0.35 | 0.34 | 0.33 | 0.28 |
-| `bias_vbp_mirror` | vbp mirror | bias | 2 | 0.28 | 0.08 | 0.07 | 0.06 | 0.16 | 0.08 |
-| `bias_reference_diode` | reference diode | bias | 1 | 0.15 | 0.06 | 0.14 | 0.18 | 0.05 | 0.11 |
-| `bias_vcmi_source` | vcmi source | bias | 2 | 0.05 | 0.01 | 0.01 | 0.01 | 0.14 | 0.01 |
-| `bias_replica_amplifier_and_half` | replica amplifier and VDD/2 | bias | 7 | 0.08 | 0.08 | 0.10 | 0.09 | 0.13 | 0.09 |
-| `XM_turn_on_delay` | turn-on delay | so_opamp | 12 | 0.04 | 0.00 | 0.02 | 0.00 | 0.11 | 0.01 |
-| `Xtrim` | trim DAC | trim_dac | 30 | 0.07 | 0.04 | 0.02 | 0.00 | 0.05 | 0.00 |
-| `XM_source_switches` | source switches | so_opamp | 2 | 0.04 | 0.02 | 0.02 | 0.02 | 0.07 | 0.02 |
-| `XM_hold_switch` | hold switch | so_opamp | 1 | 0.04 | 0.00 | 0.01 | 0.01 | 0.05 | 0.01 |
-| `XR` | resistors | so_opamp | 4 | 0.03 | 0.00 | 0.02 | 0.00 | 0.03 | 0.00 |
-| `XMpair` | input pair | so_opamp | 2 | 0.03 | 0.00 | 0.01 | 0.00 | 0.03 | 0.00 |
-|  | quadrature sum |  | 132 | 12.73 | 12.64 | 11.40 | 11.42 | 11.68 | 11.31 |
+| `bias_output_stage_replica` | output-stage replica | bias | 4 | 3.88 | 3.88 | 3.88 | 3.90 | 3.97 | 3.90 |
+| `bias_vbt_mirror` | vbt mirror | bias | 2 | 1.84 | 1.86 | 0.03 | 0.09 | 0.01 | 0.04 |
+| `bias_vbt1_mirror` | vbt1 mirror | bias | 2 | 1.73 | 1.67 | 0.00 | 0.00 | 0.03 | 0.00 |
+| `bias_first_stage_replica` | first-stage replica | bias | 4 | 1.64 | 1.67 | 1.66 | 1.67 | 1.69 | 1.67 |
+| `XM_load_switches` | load switches | so_opamp | 2 | 1.36 | 1.34 | 0.63 | 0.61 | 0.69 | 0.56 |
+| `XMdr` | drivers | so_opamp | 2 | 1.34 | 1.30 | 0.74 | 0.74 | 0.85 | 0.81 |
+| `XMk` | common-mode sinks | so_opamp | 2 | 1.32 | 1.32 | 0.83 | 0.83 | 0.89 | 0.88 |
+| `XMtail` | tail | so_opamp | 1 | 0.35 | 0.32 | 0.85 | 0.84 | 0.34 | 0.31 |
+| `XMsrc` | output sources | so_opamp | 2 | 0.72 | 0.69 | 0.39 | 0.40 | 0.51 | 0.51 |
+| `bias_itrim_mirror` | itrim mirror | bias | 6 | 0.63 | 0.58 | 0.01 | 0.00 | 0.03 | 0.00 |
+| `XM_tail_and_trim_switches` | tail and trim switches | so_opamp | 7 | 0.33 | 0.03 | 0.58 | 0.02 | 0.32 | 0.01 |
+| `XMld` | first-stage load diodes | so_opamp | 2 | 0.48 | 0.44 | 0.27 | 0.27 | 0.29 | 0.28 |
+| `XMlx` | first-stage cross devices | so_opamp | 2 | 0.45 | 0.41 | 0.26 | 0.25 | 0.29 | 0.26 |
+| `XC` | capacitors | so_opamp | 35 | 0.42 | 0.41 | 0.26 | 0.26 | 0.39 | 0.38 |
+| `bias_replica_amplifier_and_half` | replica amplifier and VDD/2 | bias | 7 | 0.17 | 0.19 | 0.19 | 0.19 | 0.19 | 0.19 |
+| `bias_vbp_mirror` | vbp mirror | bias | 2 | 0.15 | 0.12 | 0.06 | 0.06 | 0.13 | 0.07 |
+| `bias_reference_diode` | reference diode | bias | 1 | 0.06 | 0.04 | 0.04 | 0.09 | 0.08 | 0.07 |
+| `XM_source_switches` | source switches | so_opamp | 2 | 0.09 | 0.04 | 0.03 | 0.02 | 0.05 | 0.04 |
+| `XM_turn_on_delay` | turn-on delay | so_opamp | 12 | 0.06 | 0.00 | 0.05 | 0.00 | 0.05 | 0.00 |
+| `bias_vcmi_source` | vcmi source | bias | 2 | 0.06 | 0.01 | 0.01 | 0.01 | 0.04 | 0.01 |
+| `Xtrim` | trim DAC | trim_dac | 30 | 0.05 | 0.03 | 0.01 | 0.00 | 0.02 | 0.00 |
+| `XM_hold_switch` | hold switch | so_opamp | 1 | 0.03 | 0.00 | 0.01 | 0.01 | 0.01 | 0.00 |
+| `XMpair` | input pair | so_opamp | 2 | 0.01 | 0.00 | 0.01 | 0.00 | 0.03 | 0.00 |
+| `XR` | resistors | so_opamp | 4 | 0.01 | 0.00 | 0.01 | 0.00 | 0.03 | 0.00 |
+|  | quadrature sum |  | 136 | 5.59 | 5.55 | 4.57 | 4.55 | 4.64 | 4.52 |
 
 | Run | SO1 100 ns (mV) | SO1 end (mV) | SO2 100 ns (mV) | SO2 end (mV) | SO3 100 ns (mV) | SO3 end (mV) |
 |---|---|---|---|---|---|---|
-| without mismatch | -3.44 | +1.29 | +2.97 | +3.03 | -1.23 | +1.81 |
+| without mismatch | -6.86 | -1.33 | +1.83 | +2.23 | -1.30 | +1.39 |
 
-The samples are seeds 450001 to 450002 (2 of them), so each figure carries a sampling error of about 50%.
+The samples are seeds 450001 to 450004 (4 of them), so each figure carries a sampling error of about 35%.
 
-This section is generated by `sweeps/plan.py` from the run of `signoff sim sweeps/sweeps.toml cm_groups --corner slow_cold --samples 2 --seed 45 -D netlists=spice -j 2 --out build/sweeps/cm-groups` on the schematic. All figures come from the schematic (hand-written SPICE with estimated wire loads), not from a layout.
+This section is generated by `sweeps/plan.py` from the run of `signoff sim sweeps/sweeps.toml cm_groups --corner slow_cold --samples 4 --seed 45 -D netlists=spice -j 4 --out build/sweeps/cm-groups` on the schematic. All figures come from the schematic (hand-written SPICE with estimated wire loads), not from a layout.
 
 ## Common mode under mismatch
 
