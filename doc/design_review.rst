@@ -210,7 +210,9 @@ runs do not use. Four serious cases (S1 to S4) and five smaller ones (S5 to S9) 
        largest, and within it the load switch, which dropped about 80 mV at ss, 0.95 V, 0 C. Two-finger load
        switches in the replica and the op-amp, two-finger ``vbt`` and ``vbt1`` diodes, 12 um sinks.
      - ``make cm-groups`` and ``make cm-mismatch`` (20 seeds at ss, 0.95 V, 0 C and ff, 1.3 V, 70 C,
-       ``doc/mismatch.md``); ``settle`` and ``startup`` at the 12 points (CI).
+       ``doc/mismatch.md``); ``settle`` and ``startup`` at the 12 points (CI). Met at ss, 0.95 V, 0 C (18 mV at
+       worst). Open at ff, 1.3 V, 70 C (59.7 mV at worst), where the wider drivers of S4 leave the replica's sink
+       little current (listed).
    * - S2. The common mode moved about 4 mV for each fF of coupling from ``cmfb`` to ``on``, and a 10 fF free
        square set its level.
      - serious

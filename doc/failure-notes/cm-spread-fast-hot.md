@@ -2,8 +2,8 @@
 
 `make cm-mismatch` on the final circuit of commit 4bbb3f6 (20 seeds, 420001 to 420020, schematic) met the
 specification's 30 mV at ss, 0.95 V, 0 C in every `settle` and `startup` run (worst 16.3 mV and 18.0 mV). At ff,
-1.3 V, 70 C `settle` read up to 59.7 mV (seed 420003), and 6 of the 20 draws went over 30 mV, where the same circuit
-without mismatch reads 11.8 mV.
+1.3 V, 70 C `settle` read up to 59.7 mV (seed 420003) and `startup` up to 58.9 mV, and 6 of the 20 draws went
+over 30 mV, where the same circuit without mismatch reads 11.8 mV.
 
 Cause: the three op-amps move together. Over the 20 draws each op-amp's common mode at its phase ends has a sigma
 of 15 to 19 mV, and the mean of the three has 15.8 mV, so nearly all of it comes from the one bias cell that sets
