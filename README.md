@@ -58,12 +58,13 @@ The sweeps outside CI ran on this circuit (records in `doc/`, each naming its co
 (`make crossings`, `doc/crossings.md`) meet every one of their 96 rows, SO3 keeping 56.4 deg at ss transistors with
 bcs passives. None of 200 mismatch samples latched the loop at ss, 0.95 V, 0 C (`make loop-mismatch`), and the
 common mode moves 1.42 mV for each fF of coupling from `cmfb` to `on` (`make cm-coupling`, `doc/common-mode.md`).
-Two items stay open in `signoff/pending`. Under mismatch the common mode holds within 18 mV of VDD/2 at ss, 0.95 V,
+Three items stay open in `signoff/pending`. Under mismatch the common mode holds within 18 mV of VDD/2 at ss, 0.95 V,
 0 C over 20 seeds, but at ff, 1.3 V, 70 C the three op-amps move together by 15 to 19 mV sigma and the worst draw
 reads 59.7 mV (`make cm-mismatch`, `doc/mismatch.md`; failure note "Common mode spreads at fast and hot once the
 drivers take most of the source current"). The capacitor-mismatch drift from 1.1 V to 1.3 V is 0.89 mV at three
-sigma, over the held-offset budget (`doc/held-offset.md`). The design failures met so far are in
-`doc/failure-notes/`.
+sigma, over the held-offset budget (`doc/held-offset.md`). The trim DAC's mid-code step was 0.117 LSB from
+its nominal on one of the 20 tt samples, over the 0.1 LSB that the trim budget gives it. The design failures met
+so far are in `doc/failure-notes/`.
 
 The schematic is hand-written SPICE with junction areas and estimated wire loads, simulated in ngspice 45 with the
 kit's models. No figure comes from a drawn layout or from the real-number model, which do not exist yet.
