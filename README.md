@@ -20,6 +20,8 @@ current trim on the first op-amp's input pair takes out the output offset; its b
 All figures come from the CI run of commit 4bbb3f6 (`.ci/run` in a fresh clone with an empty HOME, schematic),
 over tt, ss and ff at 0.95 V and 1.3 V and 0 C and 70 C (12 points), unless the row names fewer. That run ended
 SIGNOFF OPEN (exit 0) in 33.8 minutes (2029 s). The rows left open need the real-number model and the trim search.
+The clean-clone CI run of commit 6f32440, which adds records, comments and sweep code but no circuit change, gave
+every figure the same and ended SIGNOFF OPEN (exit 0) in 33.0 minutes (1980 s).
 
 | Row | Specification's limit | Result on the schematic | Status |
 |---|---|---|---|
