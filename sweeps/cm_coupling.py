@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.wave import MeasureError, finite, ngspice, open_run, read  # noqa: E402
+from measure.wave import MeasureError, finite, open_run  # noqa: E402
 from sweeps import cm_groups  # noqa: E402
 
 OPAMP = "so_opamp"
@@ -72,12 +72,9 @@ def main():
         # run the filter without and with the added capacitance
         levels = {}
         for name, cells in (("base", run.netlist), ("coupled", copy)):
-            (directory / "cm_groups.txt").unlink(missing_ok=True)
-            (directory / f"tran_{name}.sp").write_text(cm_groups.deck(run.header, cells, top, fixture, start,
-                                                                     run.vdd))
             progress(f"{name}: running ngspice")
-            ngspice(directory, f"tran_{name}.sp", f"tran_{name}.log")
-            levels[name] = cm_groups.measure(read(directory / "cm_groups.txt", cm_groups.COLUMNS), run.vdd)
+            levels[name] = cm_groups.run_filter(directory, f"tran_{name}", run.header, cells, top, fixture, start,
+                                                run.vdd)
         result = shifts(levels["base"], levels["coupled"], COUPLING_FF)
     except (MeasureError, OSError) as error:
         progress(f"error: {error}")

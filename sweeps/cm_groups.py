@@ -169,6 +169,14 @@ def measure(data, vdd, clock_start=CLOCK_START):
     return levels
 
 
+def run_filter(directory, name, header, cells, top, fixture, start, vdd):
+    """Run the filter deck on one cells file in the run folder and return its common-mode levels."""
+    (directory / "cm_groups.txt").unlink(missing_ok=True)
+    (directory / f"{name}.sp").write_text(deck(header, cells, top, fixture, start, vdd))
+    ngspice(directory, f"{name}.sp", f"{name}.log")
+    return measure(read(directory / "cm_groups.txt", COLUMNS), vdd)
+
+
 def main():
     run = open_run(os.environ, False, progress)
     if run is None:
@@ -191,13 +199,8 @@ def main():
             cells = directory / f"cells_{key}.spice"
             cells.write_text(f"* cells with mismatch on group {key} only\n"
                              + offset_groups.mismatched_only(text, members))
-            name = f"tran_{key}"
-            (directory / "cm_groups.txt").unlink(missing_ok=True)
-            (directory / f"{name}.sp").write_text(deck(run.header, cells, top, fixture, start, run.vdd))
             progress(f"{key}: {len(members)} devices ({label}), running ngspice")
-            ngspice(directory, f"{name}.sp", f"{name}.log")
-            data = read(directory / "cm_groups.txt", COLUMNS)
-            results[key] = measure(data, run.vdd)
+            results[key] = run_filter(directory, f"tran_{key}", run.header, cells, top, fixture, start, run.vdd)
             progress(f"{key}: " + ", ".join(f"{amplifier} {results[key][amplifier, window]:+.2f} mV at {window}"
                                            for amplifier in OUTPUTS for window in WINDOWS))
     except (MeasureError, OSError) as error:
