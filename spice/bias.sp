@@ -5,7 +5,7 @@
 * Every mirror is built from equal fingers, because narrow devices in this kit carry visibly less current
 * per micron than wide ones. nMOS finger 0.5u/4u carries 0.125 uA, pMOS tail finger 2u/2u 0.5 uA, by ratio.
 * At tt, 1.1 V, 27 C the mirrors run about 16% over that (sweeps/bias_op.sp): vbt 1.16 uA, vbt1 0.88 uA,
-* vbp 6.13 uA, vcmi 2.37 uA, itrim 0.38 uA.
+* vcmi 1.78 uA, itrim 0.38 uA. vbp carries 6.47 uA there and follows the drivers over corners.
 
 * reference diode, 1 uA in
 XMn0 iref iref vss vss sg13_lv_nmos w=4u l=4u ng=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -20,10 +20,13 @@ XMpt vbt vbt vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8
 XMn2 vbt1 iref vss vss sg13_lv_nmos w=3u l=4u ng=6 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMpt1 vbt1 vbt1 vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* vbp, 5.25 uA in three fingers of the output source
-* Every switching edge kicks vbp through the sources' gate-drain capacitance, and the common mode follows
-* vbp until it recovers. Three fingers in place of one cut that recovery from about 120 ns to about 40 ns.
-XMn3 vbp iref vss vss sg13_lv_nmos w=21u l=4u ng=42 as=7.14p ad=7.14p ps=42.68u pd=42.68u
+* vbp, five driver fingers at o1r into three source fingers
+* Each source then carries 5/3 of its driver's current at every corner, so the sinks keep 41 to 46% of it
+* (replica, nominal). Mirrored from iref, the sources left the sinks 13% at ff, 1.3 V, 70 C, where the
+* replica's mismatch then moved vbn by 19 mV sigma. XMn3s copies the source switch's drop, and three diode
+* fingers keep vbp's recovery from each clock edge near 40 ns.
+XMn3 vbp o1r nsw vss sg13_lv_nmos w=3.875u l=1u ng=5 as=1.3175p ad=1.3175p ps=9.64u pd=9.64u
+XMn3s nsw vdd vss vss sg13_lv_nmos w=6.25u l=0.13u ng=5 as=2.125p ad=2.125p ps=14.2u pd=14.2u
 XMpp vbp vbp vdd vdd sg13_lv_pmos w=15u l=1u ng=3 as=5.1p ad=5.1p ps=30.68u pd=30.68u
 
 * itrim, 0.375 uA in 20 DAC units, 18.75 nA each
@@ -38,9 +41,9 @@ XMcb ncas vbt vdd vdd sg13_lv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68
 XMct ncas ncas nmid vss sg13_lv_nmos w=0.5u l=16u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMcd nmid nmid vss vss sg13_lv_nmos w=0.5u l=16u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* vcmi, 2 uA in 100 kOhm of rppd
-XMpc vcmi vbt vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XRc vcmi vss vss rppd w=0.5u l=190u
+* vcmi, 1.5 uA in 133 kOhm of rppd
+XMpc vcmi vbt vdd vdd sg13_lv_pmos w=6u l=2u ng=3 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XRc vcmi vss vss rppd w=0.5u l=253u
 
 * first-stage replica: one side of the op-amp at balance, its diode and cross device both diode-connected
 XMpo o1r vbt vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -48,14 +51,15 @@ XMlso o1r vdd dr vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=8.68u p
 XMldo dr dr vss vss sg13_lv_nmos w=3u l=8u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMlxo dr dr vss vss sg13_lv_nmos w=2.7u l=8u as=0.92p ad=0.92p ps=6.08u pd=6.08u
 
-* output-stage replica at a quarter, from the op-amp's own fingers
+* output-stage replica at half size, from the op-amp's own fingers
+* Its mismatch moves the held level of all three op-amps at once, so it gets four fingers of each device.
 * An amplifier sets vbn so that the replica's output sits at VDD/2, where the op-amp's outputs sit. A
 * diode-connected sink would hold it near 0.3 V instead, and the drivers' drain-induced lowering at L = 1 um
 * would then put the outputs about 0.2 V low.
-XMpr rx vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMdr rx o1r csr vss sg13_lv_nmos w=1.55u l=1u ng=2 as=0.527p ad=0.527p ps=3.78u pd=3.78u
-XMkr rx vbn csr vss sg13_lv_nmos w=3u l=1u ng=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMswr csr vdd vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMpr rx vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+XMdr rx o1r csr vss sg13_lv_nmos w=3.1u l=1u ng=4 as=1.054p ad=1.054p ps=7.56u pd=7.56u
+XMkr rx vbn csr vss sg13_lv_nmos w=6u l=1u ng=4 as=2.04p ad=2.04p ps=13.36u pd=13.36u
+XMswr csr vdd vss vss sg13_lv_nmos w=5u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.36u pd=11.36u
 
 * VDD/2 from two equal pMOS diodes, each with its well on its own source
 XMhu half half vdd vdd sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -63,13 +63,13 @@ XMlsn o1n ond dn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=8.68u p
 XMsrcp outp vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 XMsrcn outn vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
-* drivers, eight fingers against the replica's two
-* 6.2u raises the second pole under SO3's load and still leaves the sinks about 13% of the source
-* current at ff, 1.3 V, 70 C (replica, nominal). Wider drivers starved the sinks there under mismatch.
+* drivers, eight fingers against the replica's four
+* 6.2u raises the second pole under SO3's load. The sources follow the drivers' current (bias cell), so the
+* sinks keep 41 to 46% of the source current at every corner.
 XMdrp outp o1p csp vss sg13_lv_nmos w=6.2u l=1u ng=8 as=2.108p ad=2.108p ps=14.08u pd=14.08u
 XMdrn outn o1n csn vss sg13_lv_nmos w=6.2u l=1u ng=8 as=2.108p ad=2.108p ps=14.08u pd=14.08u
 
-* common-mode sinks, eight fingers against the replica's two
+* common-mode sinks, eight fingers against the replica's four
 * The replica's sink sets the held level of all three op-amps, so its fingers are 1.5 um wide for matching.
 XMkp outp cmfb csp vss sg13_lv_nmos w=12u l=1u ng=8 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 XMkn outn cmfb csn vss sg13_lv_nmos w=12u l=1u ng=8 as=4.08p ad=4.08p ps=24.68u pd=24.68u

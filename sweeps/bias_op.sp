@@ -30,6 +30,7 @@ let i_vbp_ua = 1e6*@n.xbias.xmpp.nsg13_lv_pmos[ids]
 let i_vcmi_ua = 1e6*@n.xbias.xmpc.nsg13_lv_pmos[ids]
 let i_replica1_ua = 1e6*@n.xbias.xmpo.nsg13_lv_pmos[ids]
 let i_replica2_ua = 1e6*@n.xbias.xmpr.nsg13_lv_pmos[ids]
+let replica_driver_pct = 100*@n.xbias.xmdr.nsg13_lv_nmos[ids]/(@n.xbias.xmpr.nsg13_lv_pmos[ids])
 let i_itrim_ua = 1e6*@n.xbias.xmu.nsg13_lv_pmos[ids]
 let i_cascode_bias_ua = 1e6*@n.xbias.xmcb.nsg13_lv_pmos[ids]
 let vds_xmn4_v = v(xbias.ntc)
@@ -46,6 +47,7 @@ echo "i_vbp_ua = $&i_vbp_ua"
 echo "i_vcmi_ua = $&i_vcmi_ua"
 echo "i_replica1_ua = $&i_replica1_ua"
 echo "i_replica2_ua = $&i_replica2_ua"
+echo "replica_driver_pct = $&replica_driver_pct"
 echo "i_itrim_ua = $&i_itrim_ua"
 echo "i_cascode_bias_ua = $&i_cascode_bias_ua"
 echo "vds_xmn4_v = $&vds_xmn4_v"

@@ -96,13 +96,13 @@ CROSSING_FIGURES = (
     ("trim_dac", "trim_dac", "mirror_ratio", 0.8, 1.2, DAC + ", unit of 3 iref/160"),
     ("trim_dac", "trim_dac", "i0_na", None, 1.5, DAC + ", leakage under 0.1 unit"),
     ("bias", "bias_op", "vcmi_v", 0.1, 0.4, BIAS + ", pair headroom below VDD - 0.55 V"),
-    ("bias", "bias_op", "vbn_v", 0.1, 0.45, BIAS + ", 0.27 V at tt, replica sink on 13% of the source current at ff, 1.3 V, 70 C"),
-    # Branch currents within 20% of their figures at tt, 1.1 V, 27 C in the bias_op bench (schematic, commit
-    # 4bbb3f6), which sit about 16% over the fingers' nominal share of the 1 uA reference.
+    ("bias", "bias_op", "vbn_v", 0.1, 0.45, BIAS + ", 0.28 V at tt"),
+    ("bias", "bias_op", "replica_driver_pct", 45, 65, BIAS + ", sources at 5/3 of the drivers' current, 56% at tt"),
+    # Branch currents within 20% of their figures at tt, 1.1 V, 27 C in the bias_op bench (schematic), which
+    # sit about 16% over the fingers' nominal share of the 1 uA reference.
     ("bias", "bias_op", "i_vbt_ua", 0.93, 1.40, BIAS + ", 1.16 uA at tt"),
     ("bias", "bias_op", "i_vbt1_ua", 0.70, 1.05, BIAS + ", 0.88 uA at tt"),
-    ("bias", "bias_op", "i_vbp_ua", 4.91, 7.36, BIAS + ", 6.13 uA at tt"),
-    ("bias", "bias_op", "i_vcmi_ua", 1.90, 2.85, BIAS + ", 2.37 uA at tt"),
+    ("bias", "bias_op", "i_vcmi_ua", 1.42, 2.14, BIAS + ", 1.78 uA at tt"),
     ("bias", "bias_op", "i_replica1_ua", 1.89, 2.84, BIAS + ", 2.37 uA at tt"),
     ("bias", "bias_op", "i_itrim_ua", 0.30, 0.45, BIAS + ", 0.38 uA at tt"),
     ("bias", "bias_op", "vds_xmn4c_v", 0.15, None, BIAS + ", itrim cascode in saturation"),
