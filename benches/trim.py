@@ -68,7 +68,7 @@ def dc_deck(header, netlist, vdd):
         "Xso1 inp inn outp outn vdd 0 vdd trp trn vbt1 vbp vbn vdd 0 so_opamp",
         "",
         "* The dividers return to a bench source at the vcmi level, because their 1.2 uA would lift",
-        "* the bias cell's own vcmi (2 uA in 100 kOhm) by about 0.1 V.",
+        "* the bias cell's own vcmi (1.5 uA in 133 kOhm) by about 0.15 V.",
         f"Vfoot foot 0 {DIVIDER_FOOT}",
         "Vprobe foot footn 0",
         f"XR1p outp inn 0 rppd {R1}",
