@@ -73,9 +73,10 @@ XMam am am vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMao vbn am vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * decoupling
-* The reference node gets 0.6 pF: with 0.15 pF the whole filter's transient stopped with a time step too
-* small on iref a few ns after a clock edge (settle bench, ss, 0.95 V, 0 C and 70 C, trapezoidal).
-XCiref iref vss cap_cmim w=20u l=20u
+* The reference node gets about 1.5 pF. With 0.15 pF the whole filter's transient stopped with a time step
+* too small on iref a few ns after a clock edge, and with 0.6 pF it stopped again once the vbp mirror's
+* 84 um2 of gate left iref (settle bench, ss, 0.95 V, 0 C, code 63).
+XCiref iref vss cap_cmim w=32u l=32u
 XCvbn vbn vss cap_cmim w=20u l=20u
 XCvcmi vcmi vss cap_cmim w=28u l=28u
 XCvbp vdd vbp cap_cmim w=14u l=14u
