@@ -147,7 +147,7 @@ The first whole circuit was reviewed against its own CI run. Five serious cases 
    * - R3. The output common mode rested on a one-finger replica driver with 3.75 mV of Vt sigma, scaled 1.08
        for its drain voltage.
      - serious
-     - The replica is built from the op-amp's own fingers (a quarter of the output stage) and the first-stage
+     - The replica is built from the op-amp's own fingers (half of the output stage) and the first-stage
        replica from the real load devices. An amplifier sets ``vbn`` so that the replica's output sits at VDD/2,
        so no scaling for drain voltage is left.
      - ``settle`` ``cm_end_*_mv`` at the 12 points (CI). Under mismatch the replica did not yet hold the common
@@ -208,7 +208,11 @@ runs do not use. Four serious cases (S1 to S4) and five smaller ones (S5 to S9) 
      - The tail was ``vbp`` recovering from each clock edge through the sources' gate-drain capacitance. Its
        diode now runs three source fingers (recovery about 40 ns). The group run found the first-stage replica
        largest, and within it the load switch, which dropped about 80 mV at ss, 0.95 V, 0 C. Two-finger load
-       switches in the replica and the op-amp, two-finger ``vbt`` and ``vbt1`` diodes, 12 um sinks.
+       switches in the replica and the op-amp, two-finger ``vbt`` and ``vbt1`` diodes, 12 um sinks. At ff,
+       1.3 V, 70 C the wider drivers of S4 then left the replica's sink 13% of its source current, and the three
+       op-amps moved together. ``vbp`` now comes from five driver fingers at the first-stage replica's level, so
+       the sources carry 5/3 of the drivers' current at every corner and the sinks keep 41 to 46% of it, and the
+       output-stage replica is half the op-amp's output stage.
      - ``make cm-groups`` and ``make cm-mismatch`` (20 seeds at ss, 0.95 V, 0 C and ff, 1.3 V, 70 C,
        ``doc/mismatch.md``); ``settle`` and ``startup`` at the 12 points (CI). Met at ss, 0.95 V, 0 C (18 mV at
        worst). Open at ff, 1.3 V, 70 C (59.7 mV at worst), where the wider drivers of S4 leave the replica's sink
@@ -230,7 +234,7 @@ runs do not use. Four serious cases (S1 to S4) and five smaller ones (S5 to S9) 
        and the outputs.
      - serious
      - The drivers grew from 4.4u to 6.2u (eight fingers) for the second pole, and the nulling resistor moved
-       to 31 kOhm. Wider drivers starve the sinks at ff, 1.3 V, 70 C.
+       to 31 kOhm. The sources' bias follows the drivers (S1), so the wider drivers no longer starve the sinks.
      - ``loop`` at the 12 points (CI: 63.3 deg or more); ``make crossings`` (``doc/crossings.md``);
        ``make margin-budget`` (``doc/layout-budget.md``) for the margin lost per added capacitance.
    * - S5. The trim bench left the closed loop's 1/(1 + A beta) in each bit weight and read the step 1 to 3% low.

@@ -403,7 +403,7 @@ def test_netlist_copies_carry_their_loads(tmp_path):
 # Common mode by device group
 FULL_BIAS = (".subckt bias iref vbt vbt1 vbp vbn vcmi itrim vdd vss\n"
              + "".join(f"{name} a b c d sg13_lv_nmos w=1u l=1u\n"
-                       for name in ("XMn0", "XMn1", "XMpt", "XMn2", "XMpt1", "XMn3", "XMpp", "XMn4", "XMn4c", "XMu", "XMcb", "XMct", "XMcd",
+                       for name in ("XMn0", "XMn1", "XMpt", "XMn2", "XMpt1", "XMn3", "XMn3s", "XMpp", "XMn4", "XMn4c", "XMu", "XMcb", "XMct", "XMcd",
                                     "XMpc", "XMpo", "XMlso", "XMldo", "XMlxo", "XMpr", "XMdr", "XMkr", "XMswr",
                                     "XMhu", "XMat"))
              + "XRc vcmi vss vss rppd w=0.5u l=190u\nXCvbn vbn vss cap_cmim w=20u l=20u\n.ends bias\n")
@@ -414,6 +414,7 @@ def test_bias_cell_splits_by_mirror():
     found = cm_groups.classify(groups.devices(FULL_NETLIST))
     assert found["bias_vbt1_mirror"][1] == {("bias", "XMn2"), ("bias", "XMpt1")}
     assert found["bias_vbt_mirror"][1] == {("bias", "XMn1"), ("bias", "XMpt")}
+    assert found["bias_vbp_from_driver_fingers"][1] == {("bias", "XMn3"), ("bias", "XMn3s"), ("bias", "XMpp")}
     assert found["bias_itrim_mirror"][1] == {("bias", name) for name in ("XMn4", "XMn4c", "XMu", "XMcb", "XMct", "XMcd")}
     assert found["XMk"][1] == {("so_opamp", "XMkp")}
     assert found["Xtrim"][1] == {("trim_dac", "XU0")}
@@ -426,8 +427,8 @@ def test_bias_device_in_no_group_fails():
 
 
 def test_bias_group_without_device_fails():
-    with pytest.raises(MeasureError, match="vbp mirror"):
-        cm_groups.classify(groups.devices(FULL_NETLIST.replace("XMn3 a", "XMn0b a").replace("XMpp a", "XMn0c a")))
+    with pytest.raises(MeasureError, match="vbp from driver fingers"):
+        cm_groups.classify(groups.devices(FULL_NETLIST.replace("XMn3 a", "XMn0b a").replace("XMn3s a", "XMn0d a").replace("XMpp a", "XMn0c a")))
 
 
 def two_level_record(path, early, late):
