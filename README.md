@@ -126,8 +126,10 @@ with the outputs through the Miller capacitors. At turn-on the output stage star
 back on that stored charge, and the first stage follows 10 to 40 ns later. The level-shift capacitor injects
 Cls VDD into `cmfb`, and charge sharing with the two sense capacitors brings the output common mode down to VDD/2.
 `cmfb` is held at `vbn` by the early clock of the off phase. The bias cell sets `vbn` with an amplifier that holds
-a quarter-size replica of the output stage at VDD/2, whose driver's gate comes from a replica of the first stage
-built from the op-amp's own load devices and load switch.
+a half-size replica of the output stage at VDD/2, whose driver's gate comes from a replica of the first stage
+built from the op-amp's own load devices and load switch. The output sources' `vbp` comes from five driver fingers
+at that first-stage replica's level, so the sources carry 5/3 of the drivers' current at every corner and the sinks
+keep 41 to 46% of it.
 
 Hold `rst` high at power-up. While it is high, each virtual ground is tied to `vcmi` in its own op-amp's on phase,
 so the integrators start empty. Release it after the clock has run for two cycles or more.
