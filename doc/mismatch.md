@@ -38,39 +38,39 @@ Each figure is the RMS distance in mV of a group's run from the same seed's run 
 
 | Group | Devices | Cell | Count | SO1 100 ns (mV) | SO1 end (mV) | SO2 100 ns (mV) | SO2 end (mV) | SO3 100 ns (mV) | SO3 end (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| `bias_output_stage_replica` | output-stage replica | bias | 4 | 3.88 | 3.88 | 3.88 | 3.90 | 3.97 | 3.90 |
-| `bias_vbt_mirror` | vbt mirror | bias | 2 | 1.84 | 1.86 | 0.03 | 0.09 | 0.01 | 0.04 |
-| `bias_vbt1_mirror` | vbt1 mirror | bias | 2 | 1.73 | 1.67 | 0.00 | 0.00 | 0.03 | 0.00 |
-| `bias_first_stage_replica` | first-stage replica | bias | 4 | 1.64 | 1.67 | 1.66 | 1.67 | 1.69 | 1.67 |
-| `XM_load_switches` | load switches | so_opamp | 2 | 1.36 | 1.34 | 0.63 | 0.61 | 0.69 | 0.56 |
-| `XMdr` | drivers | so_opamp | 2 | 1.34 | 1.30 | 0.74 | 0.74 | 0.85 | 0.81 |
-| `XMk` | common-mode sinks | so_opamp | 2 | 1.32 | 1.32 | 0.83 | 0.83 | 0.89 | 0.88 |
-| `XMtail` | tail | so_opamp | 1 | 0.35 | 0.32 | 0.85 | 0.84 | 0.34 | 0.31 |
-| `XMsrc` | output sources | so_opamp | 2 | 0.72 | 0.69 | 0.39 | 0.40 | 0.51 | 0.51 |
-| `bias_itrim_mirror` | itrim mirror | bias | 6 | 0.63 | 0.58 | 0.01 | 0.00 | 0.03 | 0.00 |
-| `XM_tail_and_trim_switches` | tail and trim switches | so_opamp | 7 | 0.33 | 0.03 | 0.58 | 0.02 | 0.32 | 0.01 |
-| `XMld` | first-stage load diodes | so_opamp | 2 | 0.48 | 0.44 | 0.27 | 0.27 | 0.29 | 0.28 |
-| `XMlx` | first-stage cross devices | so_opamp | 2 | 0.45 | 0.41 | 0.26 | 0.25 | 0.29 | 0.26 |
-| `XC` | capacitors | so_opamp | 35 | 0.42 | 0.41 | 0.26 | 0.26 | 0.39 | 0.38 |
-| `bias_replica_amplifier_and_half` | replica amplifier and VDD/2 | bias | 7 | 0.17 | 0.19 | 0.19 | 0.19 | 0.19 | 0.19 |
-| `bias_vbp_mirror` | vbp mirror | bias | 2 | 0.15 | 0.12 | 0.06 | 0.06 | 0.13 | 0.07 |
-| `bias_reference_diode` | reference diode | bias | 1 | 0.06 | 0.04 | 0.04 | 0.09 | 0.08 | 0.07 |
-| `XM_source_switches` | source switches | so_opamp | 2 | 0.09 | 0.04 | 0.03 | 0.02 | 0.05 | 0.04 |
-| `XM_turn_on_delay` | turn-on delay | so_opamp | 12 | 0.06 | 0.00 | 0.05 | 0.00 | 0.05 | 0.00 |
-| `bias_vcmi_source` | vcmi source | bias | 2 | 0.06 | 0.01 | 0.01 | 0.01 | 0.04 | 0.01 |
-| `Xtrim` | trim DAC | trim_dac | 30 | 0.05 | 0.03 | 0.01 | 0.00 | 0.02 | 0.00 |
-| `XM_hold_switch` | hold switch | so_opamp | 1 | 0.03 | 0.00 | 0.01 | 0.01 | 0.01 | 0.00 |
-| `XMpair` | input pair | so_opamp | 2 | 0.01 | 0.00 | 0.01 | 0.00 | 0.03 | 0.00 |
-| `XR` | resistors | so_opamp | 4 | 0.01 | 0.00 | 0.01 | 0.00 | 0.03 | 0.00 |
-|  | quadrature sum |  | 136 | 5.59 | 5.55 | 4.57 | 4.55 | 4.64 | 4.52 |
+| `bias_output_stage_replica` | output-stage replica | bias | 4 | 4.08 | 4.28 | 4.23 | 4.32 | 4.42 | 4.33 |
+| `bias_vbt_mirror` | vbt mirror | bias | 2 | 2.22 | 3.15 | 0.05 | 0.19 | 0.28 | 0.18 |
+| `bias_first_stage_replica` | first-stage replica | bias | 4 | 1.92 | 2.83 | 2.45 | 2.53 | 2.89 | 2.61 |
+| `bias_vbt1_mirror` | vbt1 mirror | bias | 2 | 2.78 | 2.74 | 0.01 | 0.01 | 0.05 | 0.01 |
+| `XM_load_switches` | load switches | so_opamp | 2 | 2.27 | 2.19 | 0.95 | 0.96 | 1.09 | 0.91 |
+| `XMdr` | drivers | so_opamp | 2 | 2.14 | 2.11 | 1.16 | 1.16 | 1.38 | 1.28 |
+| `XMtail` | tail | so_opamp | 1 | 0.50 | 0.51 | 1.31 | 1.31 | 0.53 | 0.50 |
+| `XMk` | common-mode sinks | so_opamp | 2 | 1.31 | 1.29 | 0.81 | 0.82 | 0.86 | 0.85 |
+| `bias_itrim_mirror` | itrim mirror | bias | 6 | 0.93 | 0.94 | 0.01 | 0.00 | 0.02 | 0.00 |
+| `XMsrc` | output sources | so_opamp | 2 | 0.91 | 0.88 | 0.48 | 0.49 | 0.64 | 0.62 |
+| `XM_tail_and_trim_switches` | tail and trim switches | so_opamp | 7 | 0.50 | 0.06 | 0.85 | 0.05 | 0.49 | 0.03 |
+| `XMld` | first-stage load diodes | so_opamp | 2 | 0.76 | 0.71 | 0.42 | 0.42 | 0.52 | 0.44 |
+| `bias_reference_diode` | reference diode | bias | 1 | 0.67 | 0.02 | 0.04 | 0.11 | 0.17 | 0.10 |
+| `XMlx` | first-stage cross devices | so_opamp | 2 | 0.65 | 0.66 | 0.38 | 0.40 | 0.45 | 0.41 |
+| `bias_vbp_from_driver_fingers` | vbp from driver fingers | bias | 3 | 0.52 | 0.27 | 0.02 | 0.02 | 0.27 | 0.05 |
+| `XC` | capacitors | so_opamp | 35 | 0.42 | 0.41 | 0.25 | 0.26 | 0.39 | 0.37 |
+| `bias_replica_amplifier_and_half` | replica amplifier and VDD/2 | bias | 7 | 0.24 | 0.23 | 0.22 | 0.22 | 0.25 | 0.23 |
+| `XM_turn_on_delay` | turn-on delay | so_opamp | 12 | 0.04 | 0.00 | 0.08 | 0.00 | 0.10 | 0.01 |
+| `bias_vcmi_source` | vcmi source | bias | 2 | 0.04 | 0.01 | 0.01 | 0.01 | 0.08 | 0.01 |
+| `XM_source_switches` | source switches | so_opamp | 2 | 0.07 | 0.04 | 0.02 | 0.02 | 0.06 | 0.03 |
+| `XM_hold_switch` | hold switch | so_opamp | 1 | 0.06 | 0.01 | 0.01 | 0.00 | 0.02 | 0.01 |
+| `Xtrim` | trim DAC | trim_dac | 30 | 0.03 | 0.05 | 0.02 | 0.00 | 0.02 | 0.00 |
+| `XMpair` | input pair | so_opamp | 2 | 0.03 | 0.00 | 0.03 | 0.00 | 0.02 | 0.00 |
+| `XR` | resistors | so_opamp | 4 | 0.02 | 0.00 | 0.01 | 0.00 | 0.02 | 0.00 |
+|  | quadrature sum |  | 137 | 6.97 | 7.61 | 5.47 | 5.52 | 5.79 | 5.48 |
 
 | Run | SO1 100 ns (mV) | SO1 end (mV) | SO2 100 ns (mV) | SO2 end (mV) | SO3 100 ns (mV) | SO3 end (mV) |
 |---|---|---|---|---|---|---|
-| without mismatch | -6.86 | -1.33 | +1.83 | +2.23 | -1.30 | +1.39 |
+| without mismatch | -8.26 | -4.30 | +1.63 | +1.46 | -4.95 | +0.18 |
 
 The samples are seeds 450001 to 450004 (4 of them), so each figure carries a sampling error of about 35%.
 
-This section is generated by `sweeps/plan.py` from the run of `signoff sim sweeps/sweeps.toml cm_groups --corner slow_cold --samples 4 --seed 45 -D netlists=spice -j 4 --out build/sweeps/cm-groups` on the schematic. All figures come from the schematic (hand-written SPICE with estimated wire loads), not from a layout.
+This section is generated by `sweeps/plan.py` from the run of `signoff sim sweeps/sweeps.toml cm_groups --corner slow_cold --samples 4 --seed 45 -D netlists=spice -j 2 --out build/sweeps/cm-groups` on the schematic. All figures come from the schematic (hand-written SPICE with estimated wire loads), not from a layout.
 
 ## Common mode under mismatch
 
