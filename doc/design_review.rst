@@ -206,7 +206,8 @@ runs do not use. Four serious cases (S1 to S4) and five smaller ones (S5 to S9) 
        70 C) added to an 11 to 18 mV sigma of each op-amp's level.
      - serious
      - The tail was ``vbp`` recovering from each clock edge through the sources' gate-drain capacitance. Its
-       diode now runs three source fingers (recovery about 40 ns). The group run found the first-stage replica
+       diode now runs three source fingers; a copy of ``settle`` that saves ``vbp`` showed it back within 1 mV
+       29 to 157 ns after an edge over tt, ss and ff (README, Results). The group run found the first-stage replica
        largest, and within it the load switch, which dropped about 80 mV at ss, 0.95 V, 0 C. Two-finger load
        switches in the replica and the op-amp, two-finger ``vbt`` and ``vbt1`` diodes, 12 um sinks. At ff,
        1.3 V, 70 C the wider drivers of S4 then left the replica's sink 13% of its source current, and the three
@@ -221,7 +222,7 @@ runs do not use. Four serious cases (S1 to S4) and five smaller ones (S5 to S9) 
        square set its level.
      - serious
      - Cs and Cls grew from two to five units a side, and the trim capacitor is a fifth of a unit.
-     - ``make cm-coupling`` (``doc/common-mode.md``): 1.42 mV/fF at ff, 1.3 V, 70 C, from 3.74. The drawn
+     - ``make cm-coupling`` (``doc/common-mode.md``): 1.55 mV/fF at ff, 1.3 V, 70 C, from 3.74. The drawn
        op-amp's coupling is checked on its extraction.
    * - S3. The trim step rose about 11% from 0.95 V to 1.3 V, so a held code would move a part needing 13 mV
        of correction by about 0.7 mV.

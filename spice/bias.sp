@@ -23,8 +23,8 @@ XMpt1 vbt1 vbt1 vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u p
 * vbp, five driver fingers at o1r into three source fingers
 * Each source then carries 5/3 of its driver's current at every corner, so the sinks keep 41 to 46% of it
 * (replica, nominal). Mirrored from iref, the sources left the sinks 13% at ff, 1.3 V, 70 C, where the
-* replica's mismatch then moved vbn by 19 mV sigma. XMn3s copies the source switch's drop, and three diode
-* fingers keep vbp's recovery from each clock edge near 40 ns.
+* replica's mismatch then moved vbn by 19 mV sigma. XMn3s copies the source switch's drop. Three diode
+* fingers bring vbp back within 1 mV 29 to 157 ns after a clock edge over tt, ss and ff (README, Results).
 XMn3 vbp o1r nsw vss sg13_lv_nmos w=3.875u l=1u ng=5 as=1.3175p ad=1.3175p ps=9.64u pd=9.64u
 XMn3s nsw vdd vss vss sg13_lv_nmos w=6.25u l=0.13u ng=5 as=2.125p ad=2.125p ps=14.2u pd=14.2u
 XMpp vbp vbp vdd vdd sg13_lv_pmos w=15u l=1u ng=3 as=5.1p ad=5.1p ps=30.68u pd=30.68u

@@ -51,8 +51,10 @@ ss (`signoff sim signoff/rajah.toml trim --corner ff --at vdd=1.1 --at temp=27`,
 4bbb3f6), 4.36 and 5.18 times the untrimmed sigma at tt.
 
 The op-amp keeps its Miller charge across the off phase, so its outputs come down to VDD/2 on that charge at
-turn-on. Each clock edge kicks `vbp` through the output sources, and the three-finger `vbp` diode brings it back
-within about 40 ns, so the common mode is within 12 mV of VDD/2 100 ns after turn-on at every point. The drivers
+turn-on. Each clock edge kicks `vbp` through the output sources. In a copy of the `settle` deck that saves `vbp`
+(schematic of commit a22b50a at tt 1.1 V 27 C, ss 0.95 V 0 C and ff 1.3 V 70 C, run once, not kept), `vbp` came back
+within 1 mV of its level 29 to 90 ns after SO2 and SO3 turn on (kicks of 81 to 119 mV) and 94 to 157 ns after
+SO1 turns on (kicks of 23 to 28 mV). The drivers
 are sized for the second pole under SO3's load, which leaves the phase margin 63 deg or more at the 12 points
 for the layout to spend (`make margin-budget`, `doc/layout-budget.md`).
 
