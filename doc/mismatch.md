@@ -9,22 +9,22 @@ SO1 is solved at its DC operating point in the trim bench's fixture (tail on `vb
 | Prefix | Devices | Count | Input sigma (uV) | Output sigma (mV) |
 |---|---|---|---|---|
 | `XMpair` | input pair | 2 | 365 | 1.10 |
-| `XMld` | first-stage load diodes | 2 | 345 | 1.04 |
-| `XMlx` | first-stage cross devices | 2 | 323 | 0.97 |
-| `XMdr` | drivers | 2 | 133 | 0.40 |
-| `XMk` | common-mode sinks | 2 | 155 | 0.47 |
-| `XMsrc` | output sources | 2 | 66 | 0.20 |
+| `XMld` | first-stage load diodes | 2 | 346 | 1.04 |
+| `XMlx` | first-stage cross devices | 2 | 324 | 0.98 |
+| `XMdr` | drivers | 2 | 113 | 0.34 |
+| `XMk` | common-mode sinks | 2 | 85 | 0.26 |
+| `XMsrc` | output sources | 2 | 49 | 0.15 |
 | `XMtail` | tail | 1 | 0 | 0.00 |
-| `XM` | switches | 24 | 7 | 0.02 |
+| `XM` | switches | 24 | 3 | 0.01 |
 | `XR` | resistors | 4 | 46 | 0.14 |
-| `XC` | capacitors | 26 | 0 | 0.00 |
-| `Xbias` | bias cell | 32 | 3 | 0.01 |
+| `XC` | capacitors | 35 | 0 | 0.00 |
+| `Xbias` | bias cell | 37 | 5 | 0.01 |
 | `Xtrim` | trim DAC | 30 | 8 | 0.02 |
-| all | all devices | 129 | 727 | 2.19 |
+| all | all devices | 143 | 741 | 2.24 |
 
-The samples are seeds 410001 to 410020 (20 of them). The capacitors cannot move a DC offset, so their row is a null check, and its mean, -101 uV, is the systematic input offset.
+The samples are seeds 410001 to 410020 (20 of them). The capacitors cannot move a DC offset, so their row is a null check, and its mean, -103 uV, is the systematic input offset.
 
-Note that the group runs of one seed are not independent. The two widest groups (`XMpair` and `XMld`) correlate at -0.9806 over the seeds, so each group's devices take the same first random draws of the seed, as they would if a device with `mm_ok=0` drew no number. The rows therefore rank the groups closely, but they share one sampling error (about 16% of a sigma for 20 samples). Their quadrature sum (636 uV) need not match the 727 uV of the run with every device mismatched, whose draws fall on other devices.
+Note that the group runs of one seed are not independent. The two widest groups (`XMpair` and `XMld`) correlate at -0.9806 over the seeds, so each group's devices take the same first random draws of the seed, as they would if a device with `mm_ok=0` drew no number. The rows therefore rank the groups closely, but they share one sampling error (about 16% of a sigma for 20 samples). Their quadrature sum (619 uV) need not match the 741 uV of the run with every device mismatched, whose draws fall on other devices.
 
 The op-amp in this run has the instance names of `spice/so_opamp.sp`.
 
