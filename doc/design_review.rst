@@ -215,9 +215,9 @@ runs do not use. Four serious cases (S1 to S4) and five smaller ones (S5 to S9) 
        the sources carry 5/3 of the drivers' current at every corner and the sinks keep 41 to 46% of it, and the
        output-stage replica is half the op-amp's output stage.
      - ``make cm-groups`` and ``make cm-mismatch`` (20 seeds at ss, 0.95 V, 0 C and ff, 1.3 V, 70 C,
-       ``doc/mismatch.md``); ``settle`` and ``startup`` at the 12 points (CI). Met at ss, 0.95 V, 0 C (18 mV at
-       worst). Open at ff, 1.3 V, 70 C (59.7 mV at worst), where the wider drivers of S4 leave the replica's sink
-       little current (listed).
+       ``doc/mismatch.md``); ``settle`` and ``startup`` at the 12 points (CI). Every run within 30 mV: 23.5 mV at
+       worst at ss, 0.95 V, 0 C and 24.7 mV at ff, 1.3 V, 70 C (59.7 mV before the tracking bias). SO1's nominal
+       plus three sigma of its level is 36.7 mV and 31.0 mV there, so that aim stays listed.
    * - S2. The common mode moved about 4 mV for each fF of coupling from ``cmfb`` to ``on``, and a 10 fF free
        square set its level.
      - serious
@@ -229,14 +229,15 @@ runs do not use. Four serious cases (S1 to S4) and five smaller ones (S5 to S9) 
      - serious
      - The ``itrim`` mirror's drain followed VDD. A cascode now holds it, and the unit is 3 iref/160 so that the
        range keeps 4 sigma at ff.
-     - ``trim`` prints ``step_supply_pct`` at every point (CI: -1.12% to +1.15%); the remainder is counted in
+     - ``trim`` prints ``step_supply_pct`` at every point (CI of 02fd6a3: -1.56% to +1.37%); the remainder is counted in
        ``doc/held-offset.md``.
    * - S4. SO3 had 51.9 deg at ss transistors with bcs passives, and the extraction will add capacitance on o1
        and the outputs.
      - serious
      - The drivers grew from 4.4u to 6.2u (eight fingers) for the second pole, and the nulling resistor moved
        to 31 kOhm. The sources' bias follows the drivers (S1), so the wider drivers no longer starve the sinks.
-     - ``loop`` at the 12 points (CI: 63.3 deg or more); ``make crossings`` (``doc/crossings.md``);
+     - ``loop`` at the 12 points (CI of 02fd6a3: 62.8 deg or more); ``make crossings`` (``doc/crossings.md``,
+       SO3 55.6 deg at ss MOS with bcs passives);
        ``make margin-budget`` (``doc/layout-budget.md``) for the margin lost per added capacitance.
    * - S5. The trim bench left the closed loop's 1/(1 + A beta) in each bit weight and read the step 1 to 3% low.
      - minor

@@ -17,58 +17,66 @@ current trim on the first op-amp's input pair takes out the output offset; its b
 
 ## Results
 
-All figures come from the CI run of commit 4bbb3f6 (`.ci/run` in a fresh clone with an empty HOME, schematic),
+All figures come from the CI run of commit 02fd6a3 (`.ci/run` in a fresh clone with an empty HOME, schematic),
 over tt, ss and ff at 0.95 V and 1.3 V and 0 C and 70 C (12 points), unless the row names fewer. That run ended
-SIGNOFF OPEN (exit 0) in 33.8 minutes (2029 s). The rows left open need the real-number model and the trim search.
-The clean-clone CI run of commit 6f32440, which adds records, comments and sweep code but no circuit change, gave
-every figure the same and ended SIGNOFF OPEN (exit 0) in 33.0 minutes (1980 s).
+SIGNOFF OPEN (exit 0) in 30.4 minutes (1826 s). The rows left open need the real-number model and the trim search.
 
 | Row | Specification's limit | Result on the schematic | Status |
 |---|---|---|---|
 | `main_typical` | 5 kHz error 10% or less, tt | 0.95% | met |
-| `main_corners` | 10% or less, every point | 0.90% to 1.24% | met |
-| `f3db` | 9.2 kHz to 10.8 kHz | 10.00 kHz to 10.11 kHz | met |
-| `gain` | -0.3 dB to 0.3 dB | -0.015 dB to +0.049 dB | met |
-| `settling` | 400 ns or less | 243 ns to 340 ns | met |
-| `cm_turn_on` | 30 mV or less, 100 ns after turn-on | 5.2 mV to 11.8 mV | met |
-| `pm_diff` | 55 deg or more | 63.3 deg to 68.6 deg | met |
-| `pm_cm` | 55 deg or more | 115.0 deg to 128.5 deg | met |
-| `startup` | 30 mV or less from the tenth cycle | 5.3 mV to 11.7 mV | met |
-| `supply_current` | 100 uA or less, tt, 1.0 V | 85.7 uA | met |
-| `trim_step` | 0.8 mV or less, 3 samples a point | 0.60 mV to 0.76 mV | met |
-| `offset_untrimmed` | reported | 4.23 mV sigma over 20 samples, tt | reported |
-| `trim_range` | reported, goal 4 sigma | 20.2 mV mean over 20 samples, 4.77 sigma of the untrimmed offset | goal met |
+| `main_corners` | 10% or less, every point | 0.86% to 1.10% | met |
+| `f3db` | 9.2 kHz to 10.8 kHz | 10.02 kHz to 10.08 kHz | met |
+| `gain` | -0.3 dB to 0.3 dB | -0.013 dB to +0.044 dB | met |
+| `settling` | 400 ns or less | 239 ns to 341 ns | met |
+| `cm_turn_on` | 30 mV or less, 100 ns after turn-on | 4.5 mV to 9.9 mV | met |
+| `pm_diff` | 55 deg or more | 62.8 deg to 67.9 deg | met |
+| `pm_cm` | 55 deg or more | 124.4 deg to 133.0 deg | met |
+| `startup` | 30 mV or less from the tenth cycle | 4.5 mV to 11.3 mV | met |
+| `supply_current` | 100 uA or less, tt, 1.0 V | 89.7 uA | met |
+| `trim_step` | 0.8 mV or less, 3 samples a point | 0.59 mV to 0.79 mV | met |
+| `offset_untrimmed` | reported | 3.96 mV sigma over 20 samples, tt | reported |
+| `trim_range` | reported, goal 4 sigma | 20.0 mV mean over 20 samples, 5.07 sigma of the untrimmed offset | goal met |
 | `offset_trimmed`, `offset_held` | 0.5 mV, 1 mV | not measured: the trim search runs on the model, not built yet | listed |
 | `thd`, `model_agreement` | -60 dB, 3% | not measured: the model is not built yet | listed |
 | `noise` (stretch) | 60 uVrms | 331 uVrms (an estimate from .noise and kT/C) | stretch, missed |
 
 The trim bench also prints how far each sample's trim step moves from its value at 1.1 V (`step_supply_pct`,
-reported only). In the same run it stayed within -1.12% to +1.15% at the 12 points (3 samples each), and the
-mean step (`lsb_supply_pct`) within -1.00% to +1.08%. The `itrim` mirror is cascoded for this. Before, the step
-rose by about 11% from 0.95 V to 1.3 V (failure note "The trim step rose 10% from 0.95 V to 1.3 V"). At each
-process corner's trim point (27 C, 1.1 V) the range over 20 samples has a mean of 18.4 mV at ff and 21.9 mV at
-ss (`signoff sim signoff/rajah.toml trim --corner ff --at vdd=1.1 --at temp=27`, and the same at ss, at commit
-4bbb3f6), 4.36 and 5.18 times the untrimmed sigma at tt.
+reported only). In the same run it stayed within -1.56% to +1.37% at the 12 points (3 samples each), and the mean
+step (`lsb_supply_pct`) within -1.01% to +1.08%. Over 20 samples at the four supply and temperature ends of each
+process corner the largest step moved by 1.57% at most and the mean step by 1.11% (`doc/held-offset.md`). The
+`itrim` mirror is cascoded for this. Before, the step rose by about 11% from 0.95 V to 1.3 V (failure note "The trim
+step rose 10% from 0.95 V to 1.3 V"). At each process corner's trim point (27 C, 1.1 V) the range over 20 samples
+has a mean of 18.3 mV at ff and 21.8 mV at ss (`signoff sim signoff/rajah.toml trim --corner ff --at vdd=1.1 --at
+temp=27`, and the same at ss, at commit 02fd6a3), 4.62 and 5.50 times the untrimmed sigma at tt. The smallest range
+of a sample there is 17.3 mV (ff). In the ss run one sample's largest step is 0.818 mV, over the specification's 0.8
+mV, where its mid-code step is 0.20 LSB long. The trim bench's mid-code DNL spans -0.137 to +0.204 LSB over the CI
+run's 56 trim runs, and six of them go beyond the 0.1 LSB that the trim budget gives the DAC (listed under
+`trim-dnl`).
 
 The op-amp keeps its Miller charge across the off phase, so its outputs come down to VDD/2 on that charge at
 turn-on. Each clock edge kicks `vbp` through the output sources. In a copy of the `settle` deck that saves `vbp`
 (schematic of commit a22b50a at tt 1.1 V 27 C, ss 0.95 V 0 C and ff 1.3 V 70 C, run once, not kept), `vbp` came back
-within 1 mV of its level 29 to 90 ns after SO2 and SO3 turn on (kicks of 81 to 119 mV) and 94 to 157 ns after
-SO1 turns on (kicks of 23 to 28 mV). The drivers
-are sized for the second pole under SO3's load, which leaves the phase margin 63 deg or more at the 12 points
-for the layout to spend (`make margin-budget`, `doc/layout-budget.md`).
+within 1 mV of its level 29 to 90 ns after SO2 and SO3 turn on (kicks of 81 to 119 mV) and 94 to 157 ns after SO1
+turns on (kicks of 23 to 28 mV). The common mode is within 10 mV of VDD/2 100 ns after turn-on at every point in the
+CI run. The drivers are sized for the second pole under SO3's load, which leaves the phase margin 62.8 deg or more
+at the 12 points for the layout to spend (`make margin-budget`, `doc/layout-budget.md`).
 
-The sweeps outside CI ran on this circuit (records in `doc/`, each naming its command). The crossings
-(`make crossings`, `doc/crossings.md`) meet every one of their 96 rows, SO3 keeping 56.4 deg at ss transistors with
-bcs passives. None of 200 mismatch samples latched the loop at ss, 0.95 V, 0 C (`make loop-mismatch`), and the
-common mode moves 1.42 mV for each fF of coupling from `cmfb` to `on` (`make cm-coupling`, `doc/common-mode.md`).
-Three items stay open in `signoff/pending`. Under mismatch the common mode holds within 18 mV of VDD/2 at ss, 0.95 V,
-0 C over 20 seeds, but at ff, 1.3 V, 70 C the three op-amps move together by 15 to 19 mV sigma and the worst draw
-reads 59.7 mV (`make cm-mismatch`, `doc/mismatch.md`; failure note "Common mode spreads at fast and hot once the
-drivers take most of the source current"). The capacitor-mismatch drift from 1.1 V to 1.3 V is 0.89 mV at three
-sigma, over the held-offset budget (`doc/held-offset.md`). The trim DAC's mid-code step was 0.117 LSB from
-its nominal on one of the 20 tt samples, over the 0.1 LSB that the trim budget gives it. The design failures met
-so far are in `doc/failure-notes/`.
+The sweeps outside CI ran on this circuit (records in `doc/`, each naming its command). The crossings (`make
+crossings`, `doc/crossings.md`) meet every one of their 96 rows, SO3 keeping 55.6 deg at ss transistors with bcs
+passives. None of 200 mismatch samples latched the loop at ss, 0.95 V, 0 C (`make loop-mismatch`), and the common
+mode moves 1.55 mV for each fF of coupling from `cmfb` to `on` (`make cm-coupling`, `doc/common-mode.md`). Under
+mismatch every `settle` and `startup` run of 20 seeds holds the common mode within 23.5 mV of VDD/2 at ss, 0.95 V, 0
+C and 24.7 mV at ff, 1.3 V, 70 C (`make cm-mismatch`, `doc/mismatch.md`). Every op-amp keeps 55 deg with 164 fF more
+on each side of o1, or 881 fF more on each output (SO3's figures, the smallest; `make margin-budget`,
+`doc/layout-budget.md`).
+
+Three items stay open in `signoff/pending` beside the model's and the trim search's. SO1's nominal common mode plus
+three sigma of its level is 36.7 mV at ss, 0.95 V, 0 C and 31.0 mV at ff, 1.3 V, 70 C, over the 30 mV that the aim
+of room for three sigma asks (failure note "Common mode spreads at fast and hot once the drivers take most of the
+source current"). The capacitor-mismatch drift from 1.1 V to 1.3 V is 1.09 mV at three sigma over 12 seeds, over the
+0.27 mV that the held-offset budget leaves it (`doc/held-offset.md`). The trim DAC's mid-code DNL reaches 0.204 LSB,
+over the 0.1 LSB that the trim budget gives it, and with it one sample's step goes over 0.8 mV (above). The design
+failures met so far are in `doc/failure-notes/`.
 
 The schematic is hand-written SPICE with junction areas and estimated wire loads, simulated in ngspice 45 with the
 kit's models. No figure comes from a drawn layout or from the real-number model, which do not exist yet.
@@ -77,7 +85,7 @@ kit's models. No figure comes from a drawn layout or from the real-number model,
 
 The plot shows the differential input (a 0.2 V, 5 kHz tone from 10.2 us with a 0.2 V step at 30.2 us) and out3
 sampled at the end of each ph2, the only phase in which it is valid, from a `response` run at tt, 1.1 V, 27 C on the
-schematic (the `tt` run of the CI run of commit 4bbb3f6, drawn by `tools/plot_response.py`).
+schematic (the `tt` run of the CI run of commit 02fd6a3, drawn by `tools/plot_response.py`).
 
 ## Getting started
 
@@ -162,16 +170,16 @@ Outputs are judged only in their own op-amp's on phase. The measurement code is 
 ## Simulator cost
 
 The sign-off runs `reltol=5e-4 abstol=1e-11 vntol=1e-5 method=gear` (`doc/simulator-settings.md`). In the CI run
-of commit 4bbb3f6, with eight runs at once on the eight cores, the runs took:
+of commit 02fd6a3, with eight runs at once on the eight cores, the runs took:
 
 | Bench | Runs | Wall time a run | A simulated cycle |
 |---|---|---|---|
-| `response` | 13 | 399 s to 528 s | 3.0 s to 4.0 s |
-| `settle` | 12 | 251 s to 393 s | 3.3 s to 5.2 s |
-| `startup` | 12 | 136 s to 176 s | 3.3 s to 4.3 s |
-| `supply` | 1 | 190 s | 3.8 s |
-| `trim` | 56 | 2 s to 185 s | DC points and 20 transients |
-| `loop`, `noise` | 13 | 4 s to 10 s | AC |
+| `response` | 13 | 392 s to 490 s | 3.0 s to 3.7 s |
+| `settle` | 12 | 244 s to 302 s | 3.2 s to 4.0 s |
+| `startup` | 12 | 118 s to 154 s | 2.9 s to 3.8 s |
+| `supply` | 1 | 160 s | 3.2 s |
+| `trim` | 56 | 2 s to 163 s | DC points and 20 transients |
+| `loop`, `noise` | 13 | 4 s to 8 s | AC |
 
 The times are read from each run folder's first and last file, so they include the post-processing. The whole CI
-run took 33.8 minutes (`.ci/run` prints its wall time), inside the 45 minutes allowed but over the 30 aimed at.
+run took 30.4 minutes (`.ci/run` prints its wall time), inside the 45 minutes allowed and near the 30 aimed at.

@@ -1,36 +1,36 @@
 # Offset drift from capacitor mismatch
 
-The balanced capacitor pairs (Cf and Cq, C3 and C4, C6 and Cc6) cancel the op-amps' VDD/2 steps at each virtual ground only on average. Side-to-side mismatch leaves a differential charge every cycle that grows with VDD, so a code trimmed at 1.1 V drifts when the supply moves. The budget for this term is three sigma of the drift from 1.1 V to 1.3 V, against the 1 mV limit of the held-offset row, which also carries the trim residue (up to 0.35 mV), the temperature drift (0.25 mV) and the trim step's change with supply (0.17 mV, below). That leaves about 0.23 mV.
+The balanced capacitor pairs (Cf and Cq, C3 and C4, C6 and Cc6) cancel the op-amps' VDD/2 steps at each virtual ground only on average. Side-to-side mismatch leaves a differential charge every cycle that grows with VDD, so a code trimmed at 1.1 V drifts when the supply moves. The budget for this term is three sigma of the drift from 1.1 V to 1.3 V, against the 1 mV limit of the held-offset row, which also carries the trim residue (up to 0.35 mV), the temperature drift (0.25 mV) and the trim step's change with supply (0.13 mV, below). That leaves about 0.27 mV.
 
 `tools/cap_drift.sh` runs `benches/offset.sp` (inputs at the common mode, code 32, 51 cycles, settled offset extrapolated with the filter's two known modes) with nominal MOS and resistors and the capacitors' mismatch models, at 1.1 V and 1.3 V, 27 C. The arrays in this run hold Cin 4.0625, Cf 4, Cq 4, Cint1 42, C3 and C4 6, C6 8, Cc6 4 and Cint3 88 units (`tools/caps.py`).
 
 | Seed | 1.1 V (mV) | 1.3 V (mV) | Drift (mV) |
 |---|---|---|---|
-| 1 | -2.319 | -2.715 | -0.397 |
-| 2 | -1.911 | -2.226 | -0.316 |
-| 3 | -3.387 | -3.970 | -0.583 |
-| 4 | +0.569 | +0.711 | +0.142 |
-| 5 | -0.596 | -0.679 | -0.084 |
-| 6 | -1.969 | -2.307 | -0.338 |
-| 7 | +1.136 | +1.391 | +0.255 |
-| 8 | -1.722 | -2.003 | -0.282 |
-| 9 | -0.329 | -0.358 | -0.029 |
-| 10 | -1.943 | -2.258 | -0.315 |
-| 11 | +2.174 | +2.603 | +0.429 |
-| 12 | -0.728 | -0.817 | -0.089 |
+| 1 | -2.834 | -3.310 | -0.477 |
+| 2 | +0.949 | +1.158 | +0.209 |
+| 3 | +4.845 | +5.769 | +0.924 |
+| 4 | -2.026 | -2.329 | -0.303 |
+| 5 | -0.165 | -0.154 | +0.011 |
+| 6 | +0.021 | +0.072 | +0.052 |
+| 7 | -0.792 | -0.897 | -0.105 |
+| 8 | +0.792 | +0.973 | +0.181 |
+| 9 | -0.851 | -0.963 | -0.112 |
+| 10 | -1.838 | -2.121 | -0.283 |
+| 11 | -1.077 | -1.218 | -0.141 |
+| 12 | -1.947 | -2.260 | -0.313 |
 
-Over 12 seeds the capacitor term has a sigma of 1.60 mV at 1.1 V and 1.90 mV at 1.3 V. The drift has a sigma of 0.295 mV, so three sigma is 0.89 mV, more than the 0.23 mV that the budget leaves. Meeting it needs the balanced pairs' mismatch cut by 3.9, which takes 15 times their area because mismatch falls with the square root of area.
+Over 12 seeds the capacitor term has a sigma of 2.02 mV at 1.1 V and 2.38 mV at 1.3 V. The drift has a sigma of 0.365 mV, so three sigma is 1.09 mV, more than the 0.27 mV that the budget leaves. Meeting it needs the balanced pairs' mismatch cut by 4.1, which takes 16 times their area because mismatch falls with the square root of area.
 
 ## Trim step against supply
 
-A held code also moves when the trim step changes with the supply. The trim bench solves each sample's DC deck at its point's supply and again at 1.1 V in the same session, and prints the change of the largest step (`step_supply_pct`) and of the mean step (`lsb_supply_pct`). The mean step scales the whole correction, so it sets this term. The table gives the mean step's largest change over 20 samples (seeds 1 to 20) at each point, from the runs of `signoff sim signoff/rajah.toml trim --corner CORNER --at vdd=0.95,1.3 --at temp=0,70 -j 2` at commit 80f74fc for each of tt, ss and ff on the schematic. The largest step moved by 2% at most.
+A held code also moves when the trim step changes with the supply. The trim bench solves each sample's DC deck at its point's supply and again at 1.1 V in the same session, and prints the change of the largest step (`step_supply_pct`) and of the mean step (`lsb_supply_pct`). The mean step scales the whole correction, so it sets this term. The table gives the mean step's largest change over 20 samples (seeds 1 to 20) at each point, from the runs of `signoff sim signoff/rajah.toml trim --corner CORNER --at vdd=0.95,1.3 --at temp=0,70 -j 1 --out build/sweeps/step-supply/CORNER` at commit 02fd6a3 for each of tt, ss and ff on the schematic. The largest step moved by 1.6% at most.
 
 | Corner | 0.95 V, 0 C (%) | 0.95 V, 70 C (%) | 1.3 V, 0 C (%) | 1.3 V, 70 C (%) |
 |---|---|---|---|---|
-| tt | -0.93 | -0.81 | +1.03 | +0.93 |
-| ss | -1.31 | -0.90 | +1.09 | +0.99 |
-| ff | -0.85 | -0.76 | +0.97 | +0.89 |
+| tt | -0.95 | -0.83 | +1.05 | +0.95 |
+| ss | -1.07 | -0.90 | +1.11 | +1.00 |
+| ff | -0.87 | -0.77 | +0.99 | +0.91 |
 
-A part at three sigma of the untrimmed offset holds 13.3 mV of correction, which then moves by up to 0.17 mV at a supply end. About a third of the change comes from the 50 MOhm output resistance of the reference current's source, a third from the cascode bias of the `itrim` mirror, which follows `vbt`, and a third from the DAC units' own drain voltage.
+A part at three sigma of the untrimmed offset holds 11.9 mV of correction, which then moves by up to 0.13 mV at a supply end. By operating points of the circuit of commit 80f74fc, about a third of the change comes from the 50 MOhm output resistance of the reference current's source, a third from the cascode bias of the `itrim` mirror, which follows `vbt`, and a third from the DAC units' own drain voltage.
 
-This file is generated by `sweeps/plan.py` from the run of `JOBS=4 tools/cap_drift.sh build/sweeps/held-offset-caps 1 2 3 4 5 6 7 8 9 10 11 12` on the schematic. All figures come from the schematic (hand-written SPICE with estimated wire loads), not from a layout.
+This file is generated by `sweeps/plan.py` from the run of `JOBS=5 tools/cap_drift.sh build/sweeps/held-offset-caps 1 2 3 4 5 6 7 8 9 10 11 12` on the schematic. All figures come from the schematic (hand-written SPICE with estimated wire loads), not from a layout.
