@@ -20,6 +20,8 @@ current trim on the first op-amp's input pair takes out the output offset; its b
 All figures come from the CI run of commit 02fd6a3 (`.ci/run` in a fresh clone with an empty HOME, schematic),
 over tt, ss and ff at 0.95 V and 1.3 V and 0 C and 70 C (12 points), unless the row names fewer. That run ended
 SIGNOFF OPEN (exit 0) in 30.4 minutes (1826 s). The rows left open need the real-number model and the trim search.
+The clean-clone CI run of commit a704a14, which adds records and documents but no circuit change, gave every
+figure the same and ended SIGNOFF OPEN (exit 0) in 41.5 minutes (2490 s).
 
 | Row | Specification's limit | Result on the schematic | Status |
 |---|---|---|---|
@@ -183,3 +185,5 @@ of commit 02fd6a3, with eight runs at once on the eight cores, the runs took:
 
 The times are read from each run folder's first and last file, so they include the post-processing. The whole CI
 run took 30.4 minutes (`.ci/run` prints its wall time), inside the 45 minutes allowed and near the 30 aimed at.
+The run of commit a704a14 on the same machine, with nothing else running, took 41.5 minutes, and each of its runs
+took 25 to 40% longer (`response` 530 s to 680 s), so the margin to 45 minutes is small on a slower host.
