@@ -33,7 +33,7 @@ LSB_SUPPLY_PCT = {
     "ss": (-1.07, -0.90, +1.11, +1.00),
     "ff": (-0.87, -0.77, +0.99, +0.91),
 }
-STEP_SUPPLY_LARGEST_PCT = 1.6
+STEP_SUPPLY_LARGEST_PCT = 1.57
 STEP_SUPPLY_RUN = ("signoff sim signoff/rajah.toml trim --corner CORNER --at vdd=0.95,1.3 --at temp=0,70 -j 1 "
                    "--out build/sweeps/step-supply/CORNER` at commit 02fd6a3 for each of tt, ss and ff")
 STEP_SUPPLY_PCT = max(abs(value) for values in LSB_SUPPLY_PCT.values() for value in values)

@@ -23,7 +23,7 @@ Over 12 seeds the capacitor term has a sigma of 2.02 mV at 1.1 V and 2.38 mV at 
 
 ## Trim step against supply
 
-A held code also moves when the trim step changes with the supply. The trim bench solves each sample's DC deck at its point's supply and again at 1.1 V in the same session, and prints the change of the largest step (`step_supply_pct`) and of the mean step (`lsb_supply_pct`). The mean step scales the whole correction, so it sets this term. The table gives the mean step's largest change over 20 samples (seeds 1 to 20) at each point, from the runs of `signoff sim signoff/rajah.toml trim --corner CORNER --at vdd=0.95,1.3 --at temp=0,70 -j 1 --out build/sweeps/step-supply/CORNER` at commit 02fd6a3 for each of tt, ss and ff on the schematic. The largest step moved by 1.6% at most.
+A held code also moves when the trim step changes with the supply. The trim bench solves each sample's DC deck at its point's supply and again at 1.1 V in the same session, and prints the change of the largest step (`step_supply_pct`) and of the mean step (`lsb_supply_pct`). The mean step scales the whole correction, so it sets this term. The table gives the mean step's largest change over 20 samples (seeds 1 to 20) at each point, from the runs of `signoff sim signoff/rajah.toml trim --corner CORNER --at vdd=0.95,1.3 --at temp=0,70 -j 1 --out build/sweeps/step-supply/CORNER` at commit 02fd6a3 for each of tt, ss and ff on the schematic. The largest step moved by 1.57% at most.
 
 | Corner | 0.95 V, 0 C (%) | 0.95 V, 70 C (%) | 1.3 V, 0 C (%) | 1.3 V, 70 C (%) |
 |---|---|---|---|---|

@@ -20,11 +20,12 @@ of sigma at ff, 1.3 V, 70 C, worst 29.5 mV.
 | Attempt | Circuit | Seeds | Worst at ss, 0.95 V, 0 C (mV) | Worst at ff, 1.3 V, 70 C (mV) | SO1 phase-end sigma, ss and ff (mV) | Run |
 |---|---|---|---|---|---|---|
 | 1 | S1's group fixes, 6.2u drivers, `vbp` mirrored from `iref` (commit 4bbb3f6) | 20 | 18.0 | 59.7 | 6.25 and 18.58 | `make cm-mismatch`, the record before this one |
-| 2 | `vbp` from five driver fingers at the first-stage replica's level, quarter-size output-stage replica | 8 | 24.6 at worst over both points | (as left) | not kept | a trial of `settle` and `startup` with eight seeds, runs not kept |
+| 2 | `vbp` from five driver fingers at the first-stage replica's level, quarter-size output-stage replica | 8 | not kept apart | not kept apart | not kept | a trial of `settle` and `startup` with eight seeds, runs not kept |
 | 3 | as 2 with a half-size output-stage replica (commit dfe2afe, the final circuit) | 20 | 23.5 | 24.7 | 9.15 and 7.03 | `make cm-mismatch` (`doc/mismatch.md`) |
 
-Attempt 3 was first tried on seeds 420001 to 420008 (worst 18.3 mV at ss and 20.6 mV at ff, not kept), then run
-in full. All figures come from the schematic.
+Attempt 2's worst run over both points read 24.6 mV; which point it came from was not kept. Attempt 3 was first
+tried on seeds 420001 to 420008 (worst 18.3 mV at ss and 20.6 mV at ff, not kept), then run in full. All figures
+come from the schematic.
 
 ## Fix
 
