@@ -21,7 +21,8 @@ All figures come from the CI run of commit 02fd6a3 (`.ci/run` in a fresh clone w
 over tt, ss and ff at 0.95 V and 1.3 V and 0 C and 70 C (12 points), unless the row names fewer. That run ended
 SIGNOFF OPEN (exit 0) in 30.4 minutes (1826 s). The rows left open need the real-number model and the trim search.
 The clean-clone CI run of commit a704a14, which adds records and documents but no circuit change, gave every
-figure the same and ended SIGNOFF OPEN (exit 0) in 41.5 minutes (2490 s).
+figure the same and ended SIGNOFF OPEN (exit 0) in 41.5 minutes (2490 s), and that of commit cf50f5d, which
+mends two records' wording, did the same in 41.0 minutes (2459 s).
 
 | Row | Specification's limit | Result on the schematic | Status |
 |---|---|---|---|
