@@ -1,9 +1,12 @@
 # rajah-filter
 
 PYTHON ?= python3
+# the Python that has the klayout module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/rajah.toml
+OPAMP_CONFIG := signoff/so_opamp.toml
 
-.PHONY: all response unit test signoff caps crossings clean sweeps offset-groups cm-mismatch loop-mismatch \
+.PHONY: all layout extract response unit test signoff caps crossings clean sweeps offset-groups cm-mismatch loop-mismatch \
 	held-offset-caps settle-trim-codes margin-budget cm-groups cm-coupling
 
 all: test
@@ -12,6 +15,15 @@ all: test
 response:
 	signoff sim $(CONFIG) response --corner tt
 
+# drawn op-amp, written into build/ and never committed
+layout:
+	$(KLAYOUT_PYTHON) layout/so_opamp.py build/layout/so_opamp.gds
+
+# extracted op-amp for the filter's benches, fingers merged as in the schematic
+extract: layout
+	signoff extract $(OPAMP_CONFIG) so_opamp -D merged=
+	$(PYTHON) tools/merge_fingers.py build/extracted/so_opamp.spice build/layout/so_opamp.merged.spice
+
 # measurement code
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -19,7 +31,8 @@ unit:
 # unit tests, then every sign-off check
 test: unit signoff
 
-signoff:
+signoff: extract
+	signoff run $(OPAMP_CONFIG)
 	signoff run $(CONFIG)
 	@echo "--- signoff/pending"
 	@cat signoff/pending

@@ -1,6 +1,8 @@
 """Loop bench"""
 
+import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -22,6 +24,15 @@ GAIN_NAMES = {"diff": "gain_dc", "cm": "gain_cm"}
 
 SWITCH = "sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u"
 INDUCTOR = "1g"
+
+# The op-amp itself always comes from the netlist, because a schematic fallback would hide a missing extraction.
+CELLS = {
+    "so1": ("bias", "trim_dac", "caps_so1", "caps_so2"),
+    "so2": ("bias", "caps_so1", "caps_so2", "caps_so3"),
+    "so3": ("bias", "caps_so1", "caps_so3"),
+}
+LIBRARY = Path(__file__).resolve().parent.parent / "spice"
+SUBCKT = re.compile(r"^[ \t]*\.subckt[ \t]+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
 def progress(message):
@@ -204,6 +215,9 @@ def setup_so3():
     return "\n".join(lines)
 
 
+SETUPS = {"so1": setup_so1, "so2": setup_so2, "so3": setup_so3}
+
+
 def instances(amplifier):
     """Return one copy of an op-amp's setup with its break sources and every injection source, all at ac 0."""
     xp, xn, yp, yn, cx, cy = (f"{amplifier}{side}" for side in ("xp", "xn", "yp", "yn", "cx", "cy"))
@@ -239,35 +253,65 @@ def data_file(run):
     return f"loop_{run}.txt"
 
 
-def run_columns(run):
-    return [f"{run}_{amplifier}_{name}_{part}" for amplifier in AMPLIFIERS
+def run_columns(run, amplifiers=AMPLIFIERS):
+    return [f"{run}_{amplifier}_{name}_{part}" for amplifier in amplifiers
             for name in probes(run, amplifier) for part in ("re", "im")]
 
 
-def deck(header, netlist, cell):
+def chosen(names):
+    """Return the named op-amps in the filter's order, refusing an unknown or empty choice."""
+    names = [name.lower() for name in names]
+    unknown = sorted(set(names) - set(AMPLIFIERS))
+    if unknown or not names:
+        raise MeasureError(f"op-amps {', '.join(unknown) or '(none)'} are not among {', '.join(AMPLIFIERS)}")
+    return tuple(amplifier for amplifier in AMPLIFIERS if amplifier in names)
+
+
+def defined(text):
+    """Return the lower-case names of the subcircuits that a netlist defines."""
+    return {match.group(1).lower() for match in SUBCKT.finditer(text)}
+
+
+def missing_cells(text, amplifiers=AMPLIFIERS, library=LIBRARY):
+    """Return the absolute paths of the library files for the cells that the setups need and the netlist lacks."""
+    present = defined(text)
+    needed = sorted({cell for amplifier in amplifiers for cell in CELLS[amplifier]})
+    paths = []
+    for cell in needed:
+        if cell in present:
+            continue
+        path = Path(library).resolve() / f"{cell}.sp"
+        if not path.is_file() or cell not in defined(path.read_text()):
+            raise MeasureError(f"cell {cell} is neither in the netlist nor in {path}")
+        paths.append(path)
+    return paths
+
+
+def deck(header, netlist, cell, amplifiers=AMPLIFIERS, extra=()):
     lines = ["* loop bench, on-state op-amps with double injection",
-             f".include {header}", f".include {netlist}", f".include {cell}", ""]
-    for amplifier, build in zip(AMPLIFIERS, (setup_so1, setup_so2, setup_so3)):
-        lines += [build(), ""]
+             f".include {header}", f".include {netlist}", *[f".include {path}" for path in extra],
+             f".include {cell}", ""]
+    for amplifier in amplifiers:
+        lines += [SETUPS[amplifier](), ""]
     lines += ["Vdd vdd 0 {vdd}", ""]
-    for amplifier in AMPLIFIERS:
+    for amplifier in amplifiers:
         lines += instances(amplifier)
     lines.append("")
 
     # run every injection on the same copies, so that one mismatch draw gives all four answers
-    everything = [name for run in RUNS for amplifier in AMPLIFIERS for name in sources(run, amplifier)]
+    everything = [name for run in RUNS for amplifier in amplifiers for name in sources(run, amplifier)]
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
     for run in RUNS:
-        driven = {name for amplifier in AMPLIFIERS for name in sources(run, amplifier)}
+        driven = {name for amplifier in amplifiers for name in sources(run, amplifier)}
         control += [f"alter @{name}[acmag]={1 if name in driven else 0}" for name in everything]
         control.append(f"ac {SWEEP}")
 
         # write the real and imaginary parts of every probe
-        for amplifier in AMPLIFIERS:
+        for amplifier in amplifiers:
             for name, expression in probes(run, amplifier).items():
                 for part, function in (("re", "real"), ("im", "imag")):
                     control.append(f"let {run}_{amplifier}_{name}_{part} = {function}({expression})")
-        control.append(f"wrdata {data_file(run)} {' '.join(run_columns(run))}")
+        control.append(f"wrdata {data_file(run)} {' '.join(run_columns(run, amplifiers))}")
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
@@ -291,11 +335,11 @@ def read(path, columns, least_rows=2):
     return dict(zip(header, table.T))
 
 
-def load(directory):
+def load(directory, amplifiers=AMPLIFIERS):
     """Read the four runs' tables of one deck into one {column: array}, checking that they share frequencies."""
     data = {}
     for run in RUNS:
-        table = read(Path(directory) / data_file(run), run_columns(run))
+        table = read(Path(directory) / data_file(run), run_columns(run, amplifiers))
         frequency = table.pop("frequency")
         if "frequency" in data and not np.array_equal(frequency, data["frequency"]):
             raise MeasureError(f"{data_file(run)}: its frequencies differ from {data_file(RUNS[0])}'s")
@@ -329,7 +373,7 @@ def loops(data, amplifier):
     return differential, common_mode
 
 
-def simulate(directory, header, netlist):
+def simulate(directory, header, netlist, amplifiers=AMPLIFIERS):
     """Write the transformed op-amp and the deck, run ngspice and return the AC table."""
     text = Path(netlist).read_text()
     cell, moved = loop.cm_break(text)
@@ -337,20 +381,25 @@ def simulate(directory, header, netlist):
     cell_path = directory / "so_opamp_cmbreak.sp"
     cell_path.write_text("* so_opamp with its cmfb gates on a port\n" + cell)
 
+    # take the cells that the netlist lacks from the schematics
+    extra = missing_cells(text, amplifiers)
+    for path in extra:
+        progress(f"including {path}")
+
     deck_path = directory / "loop.sp"
-    deck_path.write_text(deck(header, netlist, cell_path.name))
+    deck_path.write_text(deck(header, netlist, cell_path.name, amplifiers, extra))
     for run in RUNS:
         (directory / data_file(run)).unlink(missing_ok=True)
     progress(f"running ngspice on {deck_path}")
     ngspice(directory, deck_path.name, "run.log")
-    return load(directory)
+    return load(directory, amplifiers)
 
 
-def figures(data):
-    """Return the loop figures of every op-amp, led by the least differential and common-mode margins."""
+def figures(data, amplifiers=AMPLIFIERS):
+    """Return the loop figures of the op-amps run, led by their least differential and common-mode margins."""
     frequency = data["frequency"]
     each = {}
-    for amplifier in AMPLIFIERS:
+    for amplifier in amplifiers:
         differential, common_mode = loops(data, amplifier)
         for mode, gain in (("diff", differential), ("cm", common_mode)):
             margin, crossing = loop.margin(frequency, gain)
@@ -362,20 +411,30 @@ def figures(data):
                      f"|T| {low:.1f} dB at {frequency[0]:.4g} Hz")
 
     # put the worst margins first
-    worst = {f"pm_{mode}_deg": min(each[f"pm_{mode}_{amplifier}_deg"] for amplifier in AMPLIFIERS)
+    worst = {f"pm_{mode}_deg": min(each[f"pm_{mode}_{amplifier}_deg"] for amplifier in amplifiers)
              for mode in ("diff", "cm")}
     return {**worst, **each}
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Loop bench")
+    parser.add_argument("--amplifiers", nargs="+", default=list(AMPLIFIERS), metavar="SO",
+                        help="op-amps to build and measure (default: so1 so2 so3)")
+    options = parser.parse_args(arguments)
+    try:
+        amplifiers = chosen(options.amplifiers)
+    except MeasureError as error:
+        progress(f"error: {error}")
+        return 2
+
     run = open_run(os.environ, False, progress)
     if run is None:
         return 1
     directory, header, netlist, vdd = run.directory, run.header, run.netlist, run.vdd
-    progress(f"loop bench at {run.corner}, {vdd} V, {run.temp_label} C in {directory}")
+    progress(f"loop bench of {', '.join(amplifiers)} at {run.corner}, {vdd} V, {run.temp_label} C in {directory}")
 
     try:
-        results = figures(simulate(directory, header, netlist))
+        results = figures(simulate(directory, header, netlist, amplifiers), amplifiers)
     except (MeasureError, OSError) as error:
         progress(f"error: {error}")
         return 1

@@ -259,3 +259,70 @@ runs do not use. Four serious cases (S1 to S4) and five smaller ones (S5 to S9) 
      - minor
      - The comments give the measured step and the present mirror currents.
      - ``spice/so_opamp.sp`` and ``spice/bias.sp``.
+
+Review of the layout
+--------------------
+
+The drawn op-amp was read for what could break the pair's matching or the switched op-amp's turn-on once it is
+extracted. Each case names the run that shows it on the extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1. Capacitance on the first-stage outputs. o1p and o1n carry the drivers' gates, the pair's drains and the
+       nulling resistors, and any coupling from one to the other or to the opposite output costs phase margin.
+     - serious
+     - Every channel leaves an empty track on both sides of o1p and o1n, and their spines sit apart from each other
+       and from the outputs. The extraction gives 35.7 fF on o1p and 38.1 fF on o1n, of which 6.9 fF joins them
+       and 5.9 fF joins o1n to outp (the first draft had 29.9 fF and 14.3 fF).
+     - ``loop`` of ``signoff/so_opamp.toml`` at 12 points on the extraction (SO3 61.98 deg or more, against 62.76
+       deg on the schematic), and ``loop`` of ``signoff/rajah.toml`` on the extracted op-amp in the filter.
+       Failure note "First-stage outputs on adjacent tracks".
+   * - L2. The Miller capacitors' bottom plates. The Metal5 bottom plate of a MIM has far more capacitance to the
+       substrate than its top plate, and on mzp or mzn it would load the node between the nulling resistor and
+       the capacitor.
+     - serious
+     - The bottom plates sit on outp and outn, which the output stage drives, and the top plates on mzp and mzn.
+       The outputs carry 88.5 fF and 85.9 fF of wiring, against the 881 fF each that ``make margin-budget`` leaves
+       SO3 down to 55 deg.
+     - ``loop`` of both configurations on the extraction; ``tools/net_caps.py`` on the extracted netlist.
+   * - L3. Coupling of ``cmfb`` to ``on``. Each fF from ``cmfb`` to ``on`` moves the output common mode by
+       1.55 mV at ff, 1.3 V, 70 C (``make cm-coupling``), and at turn-on ``on`` steps by VDD.
+     - serious
+     - The ``cmfb`` and ``on`` spines sit apart, with empty tracks beside ``cmfb``. The extraction gives 5.0 fF from
+       ``cmfb`` to ``on``,
+       most of it the Cls row's TopMetal1 strap over its own bottom plate, and every Cs row carries the same strap
+       over its plate, so Cls against the two Cs keeps its ratio.
+     - ``settle`` and ``startup`` of ``signoff/rajah.toml`` at every corner on the extraction (``cm_turn_on``,
+       ``startup``).
+   * - L4. The input pair's offset. A gradient across the pair, or edge effects on its outer fingers, adds offset
+       that the trim must absorb.
+     - serious
+     - Each side is two 20u/1.5u halves in one row, A B B A, with a 10u/1.5u dummy at each end on ``tsrc``, inside
+       its own well and tie ring.
+     - LVS of ``signoff/so_opamp.toml`` (the dummies are dropped as shorted devices). The layout's own gradient is
+       not simulated, because the kit's mismatch models do not carry position.
+   * - L5. A pair finger wired to the wrong side. The common-centroid rows repeat the same device with swapped nets,
+       so a copied entry could join a B finger's drain to o1p.
+     - serious
+     - LVS compares the extraction with ``spice/so_opamp.sp``.
+     - The planted fault ``pair_finger_wrong_net`` of ``signoff/so_opamp.toml`` fails LVS.
+   * - L6. The cell is large (159.7 um by 211.8 um) because the resistors and capacitors sit above the rows, so
+       that their stubs never share a height with a channel track.
+     - minor
+     - None yet. The long spines carry much of the cell's 678 fF of wiring.
+     - ``so_opamp.area_um2`` and ``so_opamp.wiring_fF`` of ``signoff run signoff/so_opamp.toml``.
+   * - L7. The turn-on delay. The first stage stays off until ``ond`` rises, and the inverters that delay it are
+       weak on purpose, so the wiring on their nodes sets the delay.
+     - serious
+     - The nMOS half of the logic sits upside down under the pMOS half, which keeps d1, d2 and late at 17 to 23 fF,
+       and the inverters are 1.5 um long instead of 3 um. ``ond`` rises 20.9 ns after ``on`` at ss, 0.95 V, 0 C and
+       9.7 ns at ff, 1.3 V, 70 C on the extraction (43 and 22 ns with 3 um devices). ``cm_turn_on`` is still
+       missed at ss, 0.95 V, 0 C (32.3 mV), and stays in ``signoff/pending``.
+     - ``settle`` and ``startup`` of ``signoff/rajah.toml`` on the extraction. Failure note "Turn-on delay
+       stretched by the drawn wiring".

@@ -6,14 +6,16 @@
 XMtail tail vbt vdd vdd sg13_lv_pmos w=16u l=2u ng=8 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * delayed turn-on for the first stage
-* ond rises 10 to 40 ns after on and falls with it. Until then the first stage stays off and its outputs
-* float, so the drivers bring the outputs down on the Miller charge alone.
-XMd1p d1 onb vdd vdd sg13_lv_pmos w=0.3u l=3u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMd1n d1 onb vss vss sg13_lv_nmos w=0.3u l=3u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMd2p d2 d1 vdd vdd sg13_lv_pmos w=0.3u l=3u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMd2n d2 d1 vss vss sg13_lv_nmos w=0.3u l=3u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMd3p late d2 vdd vdd sg13_lv_pmos w=0.3u l=3u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMd3n late d2 vss vss sg13_lv_nmos w=0.3u l=3u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* ond rises after on and falls with it. Until then the first stage stays off and its outputs float, so the
+* drivers bring the outputs down on the Miller charge alone. The drawn wiring puts 17 to 23 fF on d1, d2 and
+* late, so the inverters are 1.5 um long where 3 um served the schematic: on the extraction ond then rises
+* 21 ns after on at ss, 0.95 V, 0 C and 10 ns at ff, 1.3 V, 70 C (43 and 22 ns at 3 um).
+XMd1p d1 onb vdd vdd sg13_lv_pmos w=0.3u l=1.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMd1n d1 onb vss vss sg13_lv_nmos w=0.3u l=1.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMd2p d2 d1 vdd vdd sg13_lv_pmos w=0.3u l=1.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMd2n d2 d1 vss vss sg13_lv_nmos w=0.3u l=1.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMd3p late d2 vdd vdd sg13_lv_pmos w=0.3u l=1.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMd3n late d2 vss vss sg13_lv_nmos w=0.3u l=1.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMgap ondb on vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMgbp ondb late vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMgan ondb on gm vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -213,27 +213,28 @@ def bench():
     return module
 
 
-def write_tables(directory, diff, cm, frequency=FREQUENCY):
-    """Write the four run tables that give every op-amp the loop gains diff[amplifier] and cm[amplifier].
+def write_tables(directory, diff, cm, frequency=FREQUENCY, amplifiers=None):
+    """Write the four run tables that give each op-amp the loop gains diff[amplifier] and cm[amplifier].
 
     Each run is set up with a unit x-side injection: vy = -Tv, and a through current of Ti/(1 + Ti)."""
     module = bench()
+    amplifiers = amplifiers or module.AMPLIFIERS
     zx, zy = impedances(frequency)
     values = {}
-    for amplifier in module.AMPLIFIERS:
+    for amplifier in amplifiers:
         for mode, gain in (("d", diff[amplifier]), ("c", cm[amplifier])):
             tv, ti = injection_runs(gain * (zx + zy) / zx, zx, zy)
             values[mode, amplifier] = (-tv, ti / (1 + ti))
     for run in module.RUNS:
         columns = []
-        for amplifier in module.AMPLIFIERS:
+        for amplifier in amplifiers:
             vy, through = values[run[0], amplifier]
             quantities = {"dv": {"vx": 2 + 0 * vy, "vy": 2 * vy}, "di": {"ip": through, "in": -through},
                           "cv": {"vx": 1 + 0 * vy, "vy": vy}, "ci": {"i": through}}[run]
             for name in module.probes(run, amplifier):
                 columns += [quantities[name].real, quantities[name].imag]
         table = np.column_stack([frequency] + columns)
-        header = " ".join(["frequency"] + module.run_columns(run))
+        header = " ".join(["frequency"] + module.run_columns(run, amplifiers))
         rows = "\n".join(" ".join(f"{value:.12e}" for value in row) for row in table)
         (directory / module.data_file(run)).write_text(header + "\n" + rows + "\n")
 
@@ -358,3 +359,178 @@ def test_bench_tables_missing_or_garbled_fail(tmp_path):
         values = row.split()
         shifted.append(" ".join([f"{float(values[0]) * 1.01:.12e}"] + values[1:]))
     broken("ci", "\n".join([good["ci"].splitlines()[0]] + shifted))
+
+
+# Op-amp selection and missing cells
+
+OPAMP_ONLY = """* so_opamp alone
+.subckt so_opamp inp inn outp outn on onb hold trp trn vbt vbp vbn vdd vss
+XMkp outp cmfb csp vss sg13_lv_nmos w=12u l=1u ng=8
+.ends so_opamp
+"""
+
+
+def library_cells(module):
+    return {path.stem for path in module.LIBRARY.glob("*.sp")}
+
+
+def instantiated(text):
+    """Return the subcircuit names of every X line, the last token that is not a parameter."""
+    names = set()
+    for line in text.splitlines():
+        tokens = line.split()
+        if tokens and tokens[0][0] in "Xx":
+            names.add([token for token in tokens if "=" not in token][-1].lower())
+    return names
+
+
+def test_cell_table_matches_the_setups():
+    module = bench()
+    cells = library_cells(module)
+    for amplifier in module.AMPLIFIERS:
+        used = instantiated(module.SETUPS[amplifier]()) & cells
+        print(f"{amplifier}: {sorted(used)}")
+        assert used == set(module.CELLS[amplifier])
+        assert "so_opamp_cmbreak" in instantiated(module.SETUPS[amplifier]())
+
+
+def test_chosen_keeps_the_filter_order():
+    module = bench()
+    assert module.chosen(["so3"]) == ("so3",)
+    assert module.chosen(["SO3", "so1", "so3"]) == ("so1", "so3")
+    for wrong in (["so4"], ["so1", "opamp"], []):
+        with pytest.raises(MeasureError):
+            module.chosen(wrong)
+
+
+def test_bad_amplifier_argument_fails_before_any_run():
+    module = bench()
+    assert module.main(["--amplifiers", "so4"]) != 0
+
+
+def test_deck_for_so3_alone_holds_only_its_setup():
+    module = bench()
+    extra = [module.LIBRARY / "bias.sp", module.LIBRARY / "caps_so1.sp", module.LIBRARY / "caps_so3.sp"]
+    text = module.deck("header.spice", "cells.spice", "so_opamp_cmbreak.sp", ("so3",), extra)
+    lines = text.splitlines()
+
+    # check the includes, the netlist's cells ahead of the broken op-amp
+    includes = [line.split(maxsplit=1)[1] for line in lines if line.startswith(".include")]
+    print(includes)
+    assert includes == ["header.spice", "cells.spice", *map(str, extra), "so_opamp_cmbreak.sp"]
+
+    # check that nothing of SO1's or SO2's setup is left
+    assert [line for line in lines if line.startswith(".subckt")] == [
+        ".subckt loop_so3 xp xn yp yn cmx cmy vdd vss"]
+    assert [line for line in lines if line.startswith("X") and line.split()[-1].startswith("loop_")] == [
+        "Xso3 so3xp so3xn so3yp so3yn so3cx so3cy vdd 0 loop_so3"]
+    for other in ("loop_so1", "loop_so2", "trim_dac", "caps_so2", "vso1", "iso2"):
+        assert other not in text.lower()
+
+    # check that every run drives and writes SO3's sources alone
+    alters = [line for line in lines if line.startswith("alter @")]
+    assert len(alters) == 6 * len(module.RUNS)
+    assert all("so3" in line for line in alters)
+    writes = [line.split()[2:] for line in lines if line.startswith("wrdata")]
+    assert writes == [module.run_columns(run, ("so3",)) for run in module.RUNS]
+
+
+def test_missing_cells_are_exactly_the_ones_the_netlist_lacks():
+    module = bench()
+    library = module.LIBRARY.resolve()
+
+    def names(paths):
+        assert all(path.is_absolute() and path.parent == library for path in paths)
+        return [path.stem for path in paths]
+
+    only = names(module.missing_cells(OPAMP_ONLY, ("so3",)))
+    print(f"so3, op-amp alone: {only}")
+    assert only == ["bias", "caps_so1", "caps_so3"]
+
+    # a cell in the netlist is never included again, whatever its case
+    with_caps = OPAMP_ONLY + "\n.SUBCKT CAPS_SO1 a b\n.ends\n  .subckt caps_so3 a b\n.ends\n"
+    assert names(module.missing_cells(with_caps, ("so3",))) == ["bias"]
+    assert names(module.missing_cells(OPAMP_ONLY)) == ["bias", "caps_so1", "caps_so2", "caps_so3", "trim_dac"]
+
+    # the filter's own netlist needs nothing more
+    whole = "".join((library / f"{cell}.sp").read_text() for cell in sorted(library_cells(module)))
+    assert module.missing_cells(whole) == []
+
+
+def test_cell_in_neither_the_netlist_nor_the_library_fails(tmp_path):
+    module = bench()
+    for cell in ("caps_so1", "caps_so3"):
+        (tmp_path / f"{cell}.sp").write_text((module.LIBRARY / f"{cell}.sp").read_text())
+    with pytest.raises(MeasureError, match="bias") as error:
+        module.missing_cells(OPAMP_ONLY, ("so3",), tmp_path)
+    print(error.value)
+
+    # a file of the right name that defines another cell does not count
+    (tmp_path / "bias.sp").write_text(".subckt bias_old a b\n.ends bias_old\n")
+    with pytest.raises(MeasureError, match="bias"):
+        module.missing_cells(OPAMP_ONLY, ("so3",), tmp_path)
+
+    # with the cell in the netlist the library is not read
+    assert module.missing_cells(OPAMP_ONLY + ".subckt bias a b\n.ends\n", ("so3",), tmp_path) == [
+        tmp_path.resolve() / "caps_so1.sp", tmp_path.resolve() / "caps_so3.sp"]
+
+
+def test_simulate_so3_alone_includes_the_missing_cells(tmp_path, monkeypatch):
+    module = bench()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(OPAMP_ONLY)
+    diff, cm = margins_of((70.0, 75.0, 63.0), (80.0, 85.0, 66.0))
+
+    # stand in for ngspice with the tables of SO3 alone
+    def fake_ngspice(directory, deck, log):
+        print(f"ngspice {deck} in {directory}")
+        write_tables(directory, diff, cm, amplifiers=("so3",))
+    monkeypatch.setattr(module, "ngspice", fake_ngspice)
+
+    results = module.figures(module.simulate(tmp_path, tmp_path / "header.spice", netlist, ("so3",)), ("so3",))
+    text = (tmp_path / "loop.sp").read_text()
+    included = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
+    print(included)
+    library = module.LIBRARY.resolve()
+    assert included[2:-1] == [str(library / f"{cell}.sp") for cell in ("bias", "caps_so1", "caps_so3")]
+    assert included[-1] == "so_opamp_cmbreak.sp"
+    assert (tmp_path / "so_opamp_cmbreak.sp").read_text().count("cmfbg") == 2
+    assert sorted(name for name in results if name.startswith("pm_")) == [
+        "pm_cm_deg", "pm_cm_so3_deg", "pm_diff_deg", "pm_diff_so3_deg"]
+    assert results["pm_diff_deg"] == pytest.approx(63.0, abs=0.5)
+    assert results["pm_cm_deg"] == pytest.approx(66.0, abs=0.5)
+
+
+def test_tables_of_so3_alone_do_not_load_as_all_three(tmp_path):
+    module = bench()
+    diff, cm = margins_of((70.0, 75.0, 63.0), (80.0, 85.0, 66.0))
+    write_tables(tmp_path, diff, cm, amplifiers=("so3",))
+    assert module.load(tmp_path, ("so3",))
+    with pytest.raises(MeasureError, match="unexpected columns"):
+        module.load(tmp_path)
+
+
+EXTRACTED = """* flat extraction of so_opamp
+.subckt so_opamp inp inn outp outn on onb hold trp trn vbt vbp vbn vdd vss
+X0 outp cmfb csp vss sg13_lv_nmos w=12u l=1u ng=8 ad=4.08p pd=24.68u
++ as=4.08p ps=24.68u
+X1 x1_n cmfb csn vss sg13_lv_nmos w=12u l=1u ng=8
+M2 outn cmfb csn vss sg13_lv_nmos w=12u l=1u
+X3 cmfb hold vbn vss sg13_lv_nmos w=2u l=0.13u
+X4 cmfb outp cap_cmim w=7u l=7u
+C0 cmfb vss 1.25f
+C1 x1_n cmfb 0.31f
+.ends
+"""
+
+
+def test_cm_break_on_a_flat_extracted_netlist():
+    text, moved = loop.cm_break(EXTRACTED)
+    print(text)
+    lines = text.splitlines()
+    assert moved == ["X0", "X1", "M2"]
+    assert "X0 outp cmfbg csp vss sg13_lv_nmos w=12u l=1u ng=8 ad=4.08p pd=24.68u as=4.08p ps=24.68u" in lines
+    assert "X1 x1_n cmfbg csn vss sg13_lv_nmos w=12u l=1u ng=8" in lines
+    assert "M2 outn cmfbg csn vss sg13_lv_nmos w=12u l=1u" in lines
+    for kept in ("X3 cmfb hold vbn vss", "X4 cmfb outp cap_cmim", "C0 cmfb vss 1.25f", "C1 x1_n cmfb 0.31f"):
+        assert any(line.startswith(kept) for line in lines)

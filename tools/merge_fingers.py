@@ -1,0 +1,116 @@
+"""Merge transistor fingers of an extracted netlist"""
+
+import re
+import sys
+from pathlib import Path
+
+# Magic writes each finger as its own device, which doubles the filter's MOS count and its simulation time.
+# Fingers that share every terminal, model and length become one device with ng fingers, as in the schematic.
+MOS = re.compile(r"sg13_(lv|hv)_[np]mos$", re.IGNORECASE)
+SUMMED = ("w", "as", "ad", "ps", "pd")
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+          "a": 1e-18}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def value(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", text.strip().lower())
+    if not match:
+        raise NetlistError(f"unreadable value {text!r}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def joined(lines):
+    out = []
+    for line in lines:
+        if line.startswith("+"):
+            if not out:
+                raise NetlistError("continuation line with nothing before it")
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line.rstrip("\n"))
+    return out
+
+
+def parse_mos(line):
+    tokens = line.split()
+    nodes = [token for token in tokens[1:] if "=" not in token]
+    if len(nodes) != 5 or not MOS.match(nodes[4]):
+        return None
+    params = {}
+    for token in tokens[1:]:
+        if "=" in token:
+            key, _, text = token.partition("=")
+            params[key.lower()] = text
+    for key in ("w", "l"):
+        if key not in params:
+            raise NetlistError(f"MOS without {key}: {line}")
+    return tokens[0], nodes[:4], nodes[4], params
+
+
+def merge(text):
+    """Return the netlist with parallel fingers merged, and the device counts before and after."""
+    lines = joined(text.splitlines())
+    groups = {}
+    order = []
+    before = 0
+    for index, line in enumerate(lines):
+        if not line[:1].lower() == "x":
+            continue
+        device = parse_mos(line)
+        if device is None:
+            continue
+        before += 1
+        name, (drain, gate, source, bulk), model, params = device
+        key = (model.lower(), gate, bulk, frozenset((drain, source)), value(params["l"]))
+        if key not in groups:
+            groups[key] = {"line": index, "name": name, "nodes": (drain, gate, source, bulk), "model": model,
+                           "params": dict(params), "sums": {k: 0.0 for k in SUMMED}, "fingers": 0}
+            order.append(key)
+        group = groups[key]
+        swapped = (drain, source) != (group["nodes"][0], group["nodes"][2]) and drain != source
+        for k in SUMMED:
+            source_key = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}.get(k, k) if swapped else k
+            if source_key in params:
+                group["sums"][k] += value(params[source_key])
+        group["fingers"] += value(params["ng"]) if "ng" in params else 1
+        lines[index] = None
+
+    for key in order:
+        group = groups[key]
+        params = group["params"]
+        for k in SUMMED:
+            if k in params:
+                params[k] = f"{group['sums'][k]:.6g}"
+        params["ng"] = f"{int(round(group['fingers']))}"
+        text = " ".join(f"{k}={v}" for k, v in params.items())
+        lines[group["line"]] = f"{group['name']} {' '.join(group['nodes'])} {group['model']} {text}"
+    merged = [line for line in lines if line is not None]
+    return "\n".join(merged) + "\n", before, len(order)
+
+
+def main():
+    if len(sys.argv) != 3:
+        print("usage: merge_fingers.py EXTRACTED.spice OUT.spice", file=sys.stderr)
+        return 2
+    source, target = Path(sys.argv[1]), Path(sys.argv[2])
+    try:
+        if not source.is_file():
+            raise NetlistError(f"{source}: no such file")
+        text, before, after = merge(source.read_text())
+        if before == 0:
+            raise NetlistError(f"{source}: no MOS found")
+    except NetlistError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(f"* {source.name} with parallel fingers merged by tools/merge_fingers.py\n" + text)
+    print(f"{source}: {before} MOS merged into {after}, written to {target}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

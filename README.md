@@ -82,7 +82,9 @@ over the 0.1 LSB that the trim budget gives it, and with it one sample's step go
 failures met so far are in `doc/failure-notes/`.
 
 The schematic is hand-written SPICE with junction areas and estimated wire loads, simulated in ngspice 45 with the
-kit's models. No figure comes from a drawn layout or from the real-number model, which do not exist yet.
+kit's models. The op-amp is drawn (`layout/so_opamp.py`, `doc/so_opamp-layout.md`), and every filter bench simulates
+its extraction in all three op-amps, while the bias cell, trim DAC, clock generator and capacitor arrays stay
+schematic with their wire-load estimates. No figure comes from the real-number model, which does not exist yet.
 
 ![out3 at tt](doc/response_tt.png)
 
@@ -101,11 +103,18 @@ Run the filter's main job at typical (a step and a 5 kHz tone through the whole 
 
     make response
 
-Run the unit tests and every sign-off check, then print the pending list:
+Draw the op-amp into `build/layout/so_opamp.gds` (this needs a Python with the `klayout` module, taken from
+`$PYTHON_EXE`), then extract it and merge each transistor's fingers for the filter's benches:
+
+    make layout
+    make extract
+
+Run the unit tests and every sign-off check (`signoff/so_opamp.toml`, then `signoff/rajah.toml`), then print the
+pending list:
 
     make test
 
-`.ci/run` installs the Python packages and runs `make test`.
+`.ci/run` installs the Python packages (and `klayout` where `$PYTHON_EXE` lacks it) and runs `make test`.
 
 The longer sweeps run outside CI, each with its own make target, and write their records into `doc/`:
 
@@ -126,7 +135,7 @@ The longer sweeps run outside CI, each with its own make target, and write their
 | Cell | Ports | Contents |
 |---|---|---|
 | `rajah` (top) | `inp inn outp outn clk iref rst t0 t1 t2 t3 t4 t5 vdd vss` | 38 nMOS switches, idle trim-input loads of SO2 and SO3, cell instances, wire loads |
-| `so_opamp` | `inp inn outp outn on onb hold trp trn vbt vbp vbn vdd vss` | two-stage switched op-amp with charge-sharing CMFB |
+| `so_opamp` | `inp inn outp outn on onb hold trp trn vbt vbp vbn vdd vss` | two-stage switched op-amp with charge-sharing CMFB; drawn (`layout/so_opamp.py`) and simulated from its extraction |
 | `trim_dac` | `t0 t1 t2 t3 t4 t5 trp trn itrim vdd vss` | six steered binary currents of 3 iref/160 per unit |
 | `clkgen` | `clk ph1 ph1b ph1e ph2 ph2b ph2e ph2d vdd vss` | non-overlapping phases, early phases, drivers |
 | `bias` | `iref vbt vbt1 vbp vbn vcmi itrim vdd vss` | mirrors, op-amp replica and its amplifier for `vbn`, `vcmi` |

@@ -1,0 +1,33 @@
+# Turn-on delay stretched by the drawn wiring
+
+On the first extraction with a compact turn-on logic, `settle` at ss, 0.95 V, 0 C read 38.2 mV of common-mode error
+100 ns after turn-on and `startup` 34.9 mV, both over the specification's 30 mV, and SO1's common mode sat 26.6 mV
+under VDD/2 at the phase ends (`signoff sim signoff/rajah.toml settle --corner ss --at vdd=0.95 --at temp=0`, and
+the same for `startup`). At ff, 1.3 V, 70 C `startup` read 10.9 mV. The schematic gave 9.2 mV and 11.3 mV there.
+
+Cause: the delay that holds the first stage off after turn-on comes from three inverters of 0.3u/3u devices, whose
+nodes carried only gate and junction capacitance in the schematic. The layout adds 17 to 23 fF of wiring on d1, d2
+and late (and 57 to 78 fF in the first draft, whose nMOS and pMOS halves sat in rows far apart). A transient of
+the op-amp alone (on driven by a 1 ns edge, ond read at half supply) gave ond 14.0 ns after on at ss, 0.95 V,
+0 C on the schematic and 42.7 ns on the extraction, and 9.0 ns and 22.0 ns at ff, 1.3 V, 70 C. While the first
+stage is off, the outputs fall on the Miller charge alone, and the longer float moved the common mode at ss.
+
+Attempts:
+
+1. The nMOS half of the logic was turned upside down and placed under the pMOS half, so that d1, d2 and late stay
+   in one channel. The nodes fell from 57 to 78 fF to 17 to 23 fF, but the delay stayed 43 ns at ss.
+2. The fifth of a Cls unit was removed, in a copy of the tree. The common mode rose by about 16 mV, which met the
+   limit at ss (21.6 mV in `settle`, 18.1 mV in `startup`) and broke it at ff (34.6 mV in `startup`). The common
+   mode's shift therefore depends on the corner, and the Cls unit stayed.
+
+3. The six inverter devices became 1.5 um long, in the schematic and in the layout. On the extraction ond now
+   rises 20.9 ns after on at ss, 0.95 V, 0 C and 9.7 ns at ff, 1.3 V, 70 C, about the schematic's spread.
+   `startup` then reads 29.2 mV at ss, 0.95 V, 0 C (21.4 mV and 23.3 mV at the other ss points run, 10.9 mV at ff,
+   1.3 V, 70 C), and `settle` 32.3 mV at ss, 0.95 V, 0 C and 11.0 mV at ff, 1.3 V, 70 C.
+
+The shorter inverters stay, because they restore the turn-on timing that the circuit was designed for. The
+common-mode row is still missed at ss, 0.95 V, 0 C. The phase-end level there sits 26.1 mV under VDD/2 for SO1 and
+about 17 mV for SO2 and SO3, where the schematic gave -3.7 mV and +1.8 mV, while at ff, 1.3 V, 70 C it sits 7 to
+10 mV over VDD/2. A level set by charge sharing on `cmfb` should not move with the process corner, so something in
+the extraction moves the level that the sinks need, or the charge that reaches `cmfb`, with the corner. That cause
+is not found yet, and the row stays in `signoff/pending`.
