@@ -17,34 +17,47 @@ current trim on the first op-amp's input pair takes out the output offset; its b
 
 ## Results
 
-All figures come from the CI run of commit 02fd6a3 (`.ci/run` in a fresh clone with an empty HOME, schematic),
-over tt, ss and ff at 0.95 V and 1.3 V and 0 C and 70 C (12 points), unless the row names fewer. That run ended
-SIGNOFF OPEN (exit 0) in 30.4 minutes (1826 s). The rows left open need the real-number model and the trim search.
-The clean-clone CI run of commit a704a14, which adds records and documents but no circuit change, gave every
-figure the same and ended SIGNOFF OPEN (exit 0) in 41.5 minutes (2490 s), and that of commit cf50f5d, which
-mends two records' wording, did the same in 41.0 minutes (2459 s).
+All figures come from the CI run of commit 1a63baf (`.ci/run` in a fresh clone with an empty HOME), over tt, ss
+and ff at 0.95 V and 1.3 V and 0 C and 70 C (12 points), unless the row names fewer. It is the first run with the
+drawn op-amp. `signoff/so_opamp.toml` ended SIGNOFF PASS (DRC clean, LVS matched, `pm_diff` met at the 12 points on
+the extraction, the planted layout fault caught). Every filter bench of `signoff/rajah.toml` simulated all three
+op-amps from the extraction, with the bias cell, trim DAC, clock generator and capacitor arrays on their schematics,
+so the View column says "extracted op-amp" for the filter's rows (signoff's own table calls them "on the schematic",
+its word for a cell of kind models). That run ended SIGNOFF FAIL on the goal of a trim range of four untrimmed sigma,
+which this commit lists in `signoff/pending` (below), and took 47.6 minutes (2855 s), over the 45 minutes that CI
+should take. The schematic figures of the previous issue come from the CI run of commit 02fd6a3.
 
-| Row | Specification's limit | Result on the schematic | Status |
-|---|---|---|---|
-| `main_typical` | 5 kHz error 10% or less, tt | 0.95% | met |
-| `main_corners` | 10% or less, every point | 0.86% to 1.10% | met |
-| `f3db` | 9.2 kHz to 10.8 kHz | 10.02 kHz to 10.08 kHz | met |
-| `gain` | -0.3 dB to 0.3 dB | -0.013 dB to +0.044 dB | met |
-| `settling` | 400 ns or less | 239 ns to 341 ns | met |
-| `cm_turn_on` | 30 mV or less, 100 ns after turn-on | 4.5 mV to 9.9 mV | met |
-| `pm_diff` | 55 deg or more | 62.8 deg to 67.9 deg | met |
-| `pm_cm` | 55 deg or more | 124.4 deg to 133.0 deg | met |
-| `startup` | 30 mV or less from the tenth cycle | 4.5 mV to 11.3 mV | met |
-| `supply_current` | 100 uA or less, tt, 1.0 V | 89.7 uA | met |
-| `trim_step` | 0.8 mV or less, 3 samples a point | 0.59 mV to 0.79 mV | met |
-| `offset_untrimmed` | reported | 3.96 mV sigma over 20 samples, tt | reported |
-| `trim_range` | reported, goal 4 sigma | 20.0 mV mean over 20 samples, 5.07 sigma of the untrimmed offset | goal met |
-| `offset_trimmed`, `offset_held` | 0.5 mV, 1 mV | not measured: the trim search runs on the model, not built yet | listed |
-| `thd`, `model_agreement` | -60 dB, 3% | not measured: the model is not built yet | listed |
-| `noise` (stretch) | 60 uVrms | 331 uVrms (an estimate from .noise and kT/C) | stretch, missed |
+| Row | Specification's limit | Result | View | Status |
+|---|---|---|---|---|
+| `main_typical` | 5 kHz error 10% or less, tt | 1.00% | extracted op-amp | met |
+| `main_corners` | 10% or less, every point | 0.90% to 1.29% | extracted op-amp | met |
+| `f3db` | 9.2 kHz to 10.8 kHz | 10.04 kHz to 10.11 kHz | extracted op-amp | met |
+| `gain` | -0.3 dB to 0.3 dB | +0.001 dB to +0.060 dB | extracted op-amp | met |
+| `settling` | 400 ns or less | 247 ns to 363 ns | extracted op-amp | met |
+| `cm_turn_on` | 30 mV or less, 100 ns after turn-on | 5.2 mV to 32.3 mV (ss, 0.95 V, 0 C) | extracted op-amp | missed, listed |
+| `pm_diff` | 55 deg or more | 62.0 deg to 70.2 deg | extracted op-amp | met |
+| `pm_diff` of `so_opamp` | 55 deg or more, SO3's network | 62.0 deg to 70.2 deg | extracted op-amp alone | met |
+| `pm_cm` | 55 deg or more | 124.9 deg to 131.9 deg | extracted op-amp | met |
+| `startup` | 30 mV or less from the tenth cycle | 6.0 mV to 29.2 mV | extracted op-amp | met |
+| `supply_current` | 100 uA or less, tt, 1.0 V | 90.5 uA | extracted op-amp | met |
+| `trim_step` | 0.8 mV or less, 3 samples a point | 0.60 mV to 0.799 mV | extracted op-amp | met |
+| `offset_untrimmed` | reported | 5.35 mV sigma over 20 samples, tt | extracted op-amp | reported |
+| `trim_range` | reported, goal 4 sigma | 20.4 mV mean over 20 samples, 3.81 sigma of the untrimmed offset | extracted op-amp | goal missed, listed |
+| `offset_trimmed`, `offset_held` | 0.5 mV, 1 mV | not measured: the trim search runs on the model, not built yet | | listed |
+| `thd`, `model_agreement` | -60 dB, 3% | not measured: the model is not built yet | | listed |
+| `noise` (stretch) | 60 uVrms | 316 uVrms (an estimate from .noise and kT/C) | extracted op-amp | stretch, missed |
+
+On the schematic (CI run of 02fd6a3) the same rows gave `cm_turn_on` 4.5 mV to 9.9 mV, `startup` 4.5 mV to 11.3 mV,
+`settling` 239 ns to 341 ns and `pm_diff` 62.8 deg to 67.9 deg, with 3.96 mV of untrimmed sigma and a range of 5.07
+sigma. On the extraction the output common mode at the phase ends sits 26 mV under VDD/2 at ss, 0.95 V, 0 C and 7
+to 10 mV over it at ff, 1.3 V, 70 C, which puts `cm_turn_on` over its limit at ss, 0.95 V, 0 C. Three attempts are
+recorded in the failure note "Turn-on delay stretched by the drawn wiring", and the cause of the corner-dependent
+level is not found yet. The untrimmed sigma comes from other mismatch draws, because the extracted netlist names its
+devices differently, so its rise is not yet separated from the spread of 20 samples. The drawn op-amp, its
+floorplan, matching and extracted capacitance are in `doc/so_opamp-layout.md`.
 
 The trim bench also prints how far each sample's trim step moves from its value at 1.1 V (`step_supply_pct`,
-reported only). In the same run it stayed within -1.56% to +1.37% at the 12 points (3 samples each), and the mean
+reported only). In the CI run of 02fd6a3 (schematic) it stayed within -1.56% to +1.37% at the 12 points (3 samples each), and the mean
 step (`lsb_supply_pct`) within -1.01% to +1.08%. Over 20 samples at the four supply and temperature ends of each
 process corner the largest step moved by 1.57% at most and the mean step by 1.11% (`doc/held-offset.md`). The
 `itrim` mirror is cascoded for this. Before, the step rose by about 11% from 0.95 V to 1.3 V (failure note "The trim
@@ -61,10 +74,11 @@ turn-on. Each clock edge kicks `vbp` through the output sources. In a copy of th
 (schematic of commit a22b50a at tt 1.1 V 27 C, ss 0.95 V 0 C and ff 1.3 V 70 C, run once, not kept), `vbp` came back
 within 1 mV of its level 29 to 90 ns after SO2 and SO3 turn on (kicks of 81 to 119 mV) and 94 to 157 ns after SO1
 turns on (kicks of 23 to 28 mV). The common mode is within 10 mV of VDD/2 100 ns after turn-on at every point in the
-CI run. The drivers are sized for the second pole under SO3's load, which leaves the phase margin 62.8 deg or more
+CI run of 02fd6a3 (schematic). The drivers are sized for the second pole under SO3's load, which leaves the phase margin 62.8 deg or more
 at the 12 points for the layout to spend (`make margin-budget`, `doc/layout-budget.md`).
 
-The sweeps outside CI ran on this circuit (records in `doc/`, each naming its command). The crossings (`make
+The sweeps outside CI ran on the schematic of the previous issue, with 3 um turn-on inverters and no layout
+(records in `doc/`, each naming its command). The crossings (`make
 crossings`, `doc/crossings.md`) meet every one of their 96 rows, SO3 keeping 55.6 deg at ss transistors with bcs
 passives. None of 200 mismatch samples latched the loop at ss, 0.95 V, 0 C (`make loop-mismatch`), and the common
 mode moves 1.55 mV for each fF of coupling from `cmfb` to `on` (`make cm-coupling`, `doc/common-mode.md`). Under
@@ -73,7 +87,8 @@ C and 24.7 mV at ff, 1.3 V, 70 C (`make cm-mismatch`, `doc/mismatch.md`). Every 
 on each side of o1, or 881 fF more on each output (SO3's figures, the smallest; `make margin-budget`,
 `doc/layout-budget.md`).
 
-Three items stay open in `signoff/pending` beside the model's and the trim search's. SO1's nominal common mode plus
+Beside the two listed misses above and the model's and trim search's rows, three items stay open in
+`signoff/pending`. SO1's nominal common mode plus
 three sigma of its level is 36.7 mV at ss, 0.95 V, 0 C and 31.0 mV at ff, 1.3 V, 70 C, over the 30 mV that the aim
 of room for three sigma asks (failure note "Common mode spreads at fast and hot once the drivers take most of the
 source current"). The capacitor-mismatch drift from 1.1 V to 1.3 V is 1.09 mV at three sigma over 12 seeds, over the

@@ -2,7 +2,8 @@
 
 The switched op-amp is drawn by `layout/so_opamp.py`, a `klayout.db` script that places the kit's PCells one at a
 time and wires them. `make layout` writes `build/layout/so_opamp.gds`, which is never committed. The cell measures
-159.7 um by 211.8 um (33 828 um2, the `so_opamp.area_um2` figure of `signoff run signoff/so_opamp.toml`).
+159.7 um by 211.8 um (33 828 um2, the `so_opamp.area_um2` figure of `signoff run signoff/so_opamp.toml` in the CI run of
+commit 1a63baf).
 
 ![so_opamp layout](so_opamp_layout.png)
 
@@ -51,7 +52,7 @@ capacitance scales all three together.
 ## Extracted capacitance
 
 Magic extracts capacitance only (`parasitics = "c"`). The table gives the total parasitic capacitance on each net of
-the extracted op-amp from `signoff run signoff/so_opamp.toml`, summed by `tools/net_caps.py` from its netlist. The
+the extracted op-amp of commit 1a63baf (Magic's netlist, `make extract`), summed by `tools/net_caps.py`. The
 schematic carries no wire load inside the op-amp, so its estimate for these nets is zero. The filter's top level keeps
 its own estimates for the undrawn nets between the blocks (30 fF on each op-amp output and 15 fF on each virtual
 ground, `spice/rajah.sp`), because those wires run between the op-amps and the capacitor arrays, which are not drawn.
@@ -78,7 +79,8 @@ as the schematic has them, and both configurations simulate that netlist (`extra
 59.42 deg at ss, 1.3 V, 0 C against 58.99 deg from Magic's own.
 
 SO3's differential phase margin in its own feedback network spans 61.98 deg (ff, 1.3 V, 0 C) to 70.20 deg on the
-extraction (`loop` bench of `signoff/so_opamp.toml`), against 62.76 deg to 67.93 deg on the schematic. The first
+extraction (`loop` bench of `signoff/so_opamp.toml`, CI run of 1a63baf), against 62.76 deg to 67.93 deg on the
+schematic (CI run of 02fd6a3). The first
 draft had lost 5.4 deg, because o1p and o1n ran on adjacent tracks and spines next to outp (failure note
 "First-stage outputs on adjacent tracks").
 
