@@ -31,3 +31,23 @@ about 17 mV for SO2 and SO3, where the schematic gave -3.7 mV and +1.8 mV, while
 10 mV over VDD/2. A level set by charge sharing on `cmfb` should not move with the process corner, so something in
 the extraction moves the level that the sinks need, or the charge that reaches `cmfb`, with the corner. That cause
 is not found yet, and the row stays in `signoff/pending`.
+
+## Cause found after the CI run of 1a63baf
+
+The `settle` deck of ss, 0.95 V, 0 C was rerun by hand with changed copies of its cell netlist (each run once, not
+kept; SO1's phase-end common mode from VDD/2 in parentheses):
+
+| Op-amp netlist | Replica loads in `bias` | SO1 at the phase ends |
+|---|---|---|
+| schematic | one finger, as now | -3.6 mV |
+| schematic with `pre_layout=0` on every MOS | one finger | -7.2 mV |
+| extraction with every parasitic capacitor removed | one finger | -32.6 mV |
+| schematic with each load in two fingers (`ng=2`), as drawn | one finger | -29.3 mV |
+| schematic with each load in two fingers | two fingers | -3.8 mV |
+| extraction | two fingers | -7.8 mV (`cm_turn_on` 15.1 mV, from 32.3 mV) |
+
+The wiring is therefore not the cause. The layout splits each load in two halves for its common centroid, and the
+half-width fingers carry a different current per micron from the single 3u and 2.7u fingers of the first-stage
+replica in the bias cell, so the replica no longer sets the level that the op-amp's sinks need. The mend is to
+give the replica's loads (`XMldo`, `XMlxo`) the same two fingers as the drawn loads. It is not in the tree yet,
+because it moves every figure of the filter and needs its own CI run.
