@@ -51,8 +51,9 @@ On the schematic (CI run of 02fd6a3) the same rows gave `cm_turn_on` 4.5 mV to 9
 `settling` 239 ns to 341 ns and `pm_diff` 62.8 deg to 67.9 deg, with 3.96 mV of untrimmed sigma and a range of 5.07
 sigma. On the extraction the output common mode at the phase ends sits 26 mV under VDD/2 at ss, 0.95 V, 0 C and 7
 to 10 mV over it at ff, 1.3 V, 70 C, which puts `cm_turn_on` over its limit at ss, 0.95 V, 0 C. Three attempts are
-recorded in the failure note "Turn-on delay stretched by the drawn wiring", and the cause of the corner-dependent
-level is not found yet. The untrimmed sigma comes from other mismatch draws, because the extracted netlist names its
+recorded in the failure note "Turn-on delay stretched by the drawn wiring". A later hand run traced the level
+to the loads, which the layout splits in two fingers while the bias cell's first-stage replica keeps one; giving
+the replica two fingers brought `cm_turn_on` to 15.1 mV at that point, and that mend has not been through CI yet. The untrimmed sigma comes from other mismatch draws, because the extracted netlist names its
 devices differently, so its rise is not yet separated from the spread of 20 samples. The drawn op-amp, its
 floorplan, matching and extracted capacitance are in `doc/so_opamp-layout.md`.
 
