@@ -48,8 +48,10 @@ XRc vcmi vss vss rppd w=0.5u l=253u
 * first-stage replica: one side of the op-amp at balance, its diode and cross device both diode-connected
 XMpo o1r vbt vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMlso o1r vdd dr vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMldo dr dr vss vss sg13_lv_nmos w=3u l=8u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMlxo dr dr vss vss sg13_lv_nmos w=2.7u l=8u as=0.92p ad=0.92p ps=6.08u pd=6.08u
+* The loads take the op-amp's two half-width fingers: with one finger each, SO1's common mode sat 26 mV
+* under VDD/2 at ss, 0.95 V, 0 C on the extraction.
+XMldo dr dr vss vss sg13_lv_nmos w=3u l=8u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
+XMlxo dr dr vss vss sg13_lv_nmos w=2.7u l=8u ng=2 as=0.92p ad=0.92p ps=6.76u pd=6.76u
 
 * output-stage replica at half size, from the op-amp's own fingers
 * Its mismatch moves the held level of all three op-amps at once, so it gets four fingers of each device.

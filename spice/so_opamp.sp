@@ -46,14 +46,18 @@ XRdn tsrc sn vss rppd w=1u l=17.8u
 XCtsrc tsrc vss cap_cmim w=14u l=14u
 
 * input pair in its own well on tsrc, weak inversion at 2 uA, 60 um2 each for matching
-XMpairp o1p inp sp tsrc sg13_lv_pmos w=40u l=1.5u ng=4 as=10.2p ad=10.2p ps=50.72u pd=50.72u
-XMpairn o1n inn sn tsrc sg13_lv_pmos w=40u l=1.5u ng=4 as=10.2p ad=10.2p ps=50.72u pd=50.72u
+* A wider pair costs SO3 phase margin faster than it buys offset: at 60u and 80u SO3 lost 3.8 and 6.4 deg at
+* ff, 1.3 V, 0 C (schematic) for 3% and 5% less output offset sigma.
+XMpairp o1p inp sp tsrc sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=7.6p ps=82.72u pd=41.52u
+XMpairn o1n inn sn tsrc sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=7.6p ps=82.72u pd=41.52u
 
 * loads: diode plus a cross pair at 0.9 of its width, 46 um2 a side at low gm/I for matching
-XMldp dp dp vss vss sg13_lv_nmos w=3u l=8u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMldn dn dn vss vss sg13_lv_nmos w=3u l=8u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMlxp dp dn vss vss sg13_lv_nmos w=2.7u l=8u as=0.92p ad=0.92p ps=6.08u pd=6.08u
-XMlxn dn dp vss vss sg13_lv_nmos w=2.7u l=8u as=0.92p ad=0.92p ps=6.08u pd=6.08u
+* Each is drawn as two fingers in two rows for its common centroid, so it is written with ng=2 here and in
+* the bias cell's replica. Half-width fingers carry another current per micron.
+XMldp dp dp vss vss sg13_lv_nmos w=3u l=8u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
+XMldn dn dn vss vss sg13_lv_nmos w=3u l=8u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
+XMlxp dp dn vss vss sg13_lv_nmos w=2.7u l=8u ng=2 as=0.92p ad=0.92p ps=6.76u pd=6.76u
+XMlxn dn dp vss vss sg13_lv_nmos w=2.7u l=8u ng=2 as=0.92p ad=0.92p ps=6.76u pd=6.76u
 
 * load switches, open while off
 * At 2u/0.13u the replica's switch dropped about 80 mV at ss, 0.95 V, 0 C and its mismatch cut the sinks off

@@ -5,7 +5,9 @@ import sys
 from pathlib import Path
 
 # Magic writes each finger as its own device, which doubles the filter's MOS count and its simulation time.
-# Fingers that share every terminal, model and length become one device with ng fingers, as in the schematic.
+# Fingers that share every terminal, model, length and finger width become one device with ng fingers, as in
+# the schematic. Fingers of unequal width stay apart, because the kit's models see the finger width and a
+# merge into equal fingers would hide it.
 MOS = re.compile(r"sg13_(lv|hv)_[np]mos$", re.IGNORECASE)
 SUMMED = ("w", "as", "ad", "ps", "pd")
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
@@ -51,6 +53,73 @@ def parse_mos(line):
     return tokens[0], nodes[:4], nodes[4], params
 
 
+def fingers(params):
+    count = value(params["ng"]) if "ng" in params else 1.0
+    if count < 1 or count != int(count):
+        raise NetlistError(f"finger count {params['ng']!r} is not a whole number")
+    return int(count)
+
+
+def finger_width(params):
+    """Return the width of one finger in um, rounded to the kit's 5 nm grid."""
+    return round(value(params["w"]) / fingers(params) * 1e6 / 0.005) * 0.005
+
+
+def devices(text):
+    """Return every MOS of a netlist as (name, (drain, gate, source, bulk), model, params)."""
+    found = []
+    for line in joined(text.splitlines()):
+        if line[:1].lower() == "x":
+            device = parse_mos(line)
+            if device is not None:
+                found.append(device)
+    return found
+
+
+def shape(device):
+    """Return the connection key of a device and its (finger width, fingers, length)."""
+    _, (drain, gate, source, bulk), model, params = device
+    key = (model.lower(), gate, bulk, frozenset((drain, source)))
+    return key, (finger_width(params), fingers(params), round(value(params["l"]) * 1e6, 4))
+
+
+def compare(merged_text, schematic_text):
+    """Return the differences between the merged devices and the schematic's, one line each.
+
+    Devices are matched by model and nets. A dummy whose terminals all sit on one net has no schematic
+    device and is skipped.
+    """
+    drawn = {}
+    for device in devices(merged_text):
+        _, nodes, _, _ = device
+        if len(set(nodes[:3])) == 1:
+            continue
+        key, size = shape(device)
+        drawn.setdefault(key, []).append((device[0], size))
+    written = {}
+    for device in devices(schematic_text):
+        key, size = shape(device)
+        written.setdefault(key, []).append((device[0], size))
+
+    problems = []
+    for key in sorted(set(drawn) | set(written), key=str):
+        model, gate, bulk, ends = key
+        where = f"{model} gate {gate}, {' and '.join(sorted(ends))}"
+        if key not in written:
+            problems.append(f"{where}: drawn ({', '.join(name for name, _ in drawn[key])}) but not in the schematic")
+            continue
+        if key not in drawn:
+            problems.append(f"{where}: in the schematic ({', '.join(name for name, _ in written[key])}) but not drawn")
+            continue
+        for name, size in drawn[key]:
+            for schematic_name, schematic_size in written[key]:
+                if size != schematic_size:
+                    problems.append(f"{where}: drawn {name} has fingers of {size[0]:g} um x {size[2]:g} um, ng={size[1]}, "
+                                    f"schematic {schematic_name} {schematic_size[0]:g} um x {schematic_size[2]:g} um, "
+                                    f"ng={schematic_size[1]}")
+    return problems
+
+
 def merge(text):
     """Return the netlist with parallel fingers merged, and the device counts before and after."""
     lines = joined(text.splitlines())
@@ -65,7 +134,7 @@ def merge(text):
             continue
         before += 1
         name, (drain, gate, source, bulk), model, params = device
-        key = (model.lower(), gate, bulk, frozenset((drain, source)), value(params["l"]))
+        key = (model.lower(), gate, bulk, frozenset((drain, source)), value(params["l"]), finger_width(params))
         if key not in groups:
             groups[key] = {"line": index, "name": name, "nodes": (drain, gate, source, bulk), "model": model,
                            "params": dict(params), "sums": {k: 0.0 for k in SUMMED}, "fingers": 0}
@@ -76,7 +145,7 @@ def merge(text):
             source_key = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}.get(k, k) if swapped else k
             if source_key in params:
                 group["sums"][k] += value(params[source_key])
-        group["fingers"] += value(params["ng"]) if "ng" in params else 1
+        group["fingers"] += fingers(params)
         lines[index] = None
 
     for key in order:
@@ -93,18 +162,28 @@ def merge(text):
 
 
 def main():
-    if len(sys.argv) != 3:
-        print("usage: merge_fingers.py EXTRACTED.spice OUT.spice", file=sys.stderr)
+    if len(sys.argv) != 4:
+        print("usage: merge_fingers.py EXTRACTED.spice SCHEMATIC.sp OUT.spice", file=sys.stderr)
         return 2
-    source, target = Path(sys.argv[1]), Path(sys.argv[2])
+    source, schematic, target = (Path(argument) for argument in sys.argv[1:])
     try:
-        if not source.is_file():
-            raise NetlistError(f"{source}: no such file")
+        for path in (source, schematic):
+            if not path.is_file():
+                raise NetlistError(f"{path}: no such file")
         text, before, after = merge(source.read_text())
         if before == 0:
             raise NetlistError(f"{source}: no MOS found")
+        problems = compare(text, schematic.read_text())
     except NetlistError as error:
         print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    # stop on a drawn device that the schematic describes with other fingers
+    if problems:
+        for problem in problems:
+            print(f"error: {problem}", file=sys.stderr)
+        print(f"error: {len(problems)} drawn devices differ from {schematic} in finger width, length or count; "
+              "write the schematic as drawn", file=sys.stderr)
         return 1
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(f"* {source.name} with parallel fingers merged by tools/merge_fingers.py\n" + text)
