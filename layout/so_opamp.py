@@ -32,6 +32,7 @@ top = ly.create_cell("so_opamp")
 layer = {name: ly.layer(*number) for name, number in LAYERS.items()}
 channels = {}    # channel -> {net: track height}
 requests = []    # (net, x, y, metal, channel) of every terminal
+wells = []       # (net, width, height) of every well on a signal net
 
 
 def nm(value):
@@ -237,6 +238,7 @@ def transistors():
     pair_bottom = bottoms["sources_top"] + 3.3
     tap_ring(0.0, pair_bottom + 0.5, BLOCK_RIGHT, top_y, False)
     rect("nwell", -0.5, pair_bottom, BLOCK_RIGHT + 0.5, top_y + 0.5)
+    wells.append(("tsrc", BLOCK_RIGHT + 1.0, top_y + 0.5 - pair_bottom))
     ring_pins = {"vss": (0.0, bottoms["nmisc_top"] + 0.9), "vdd": (vdd_bottom + 0.5, bottoms["sources_top"] + 1.0),
                  "tsrc": (pair_bottom + 0.5, top_y)}
     for k, tracks in channels.items():
@@ -386,6 +388,12 @@ if __name__ == "__main__":
     clashes = build()
     ly.write(str(out))
     print(f"wrote {out}")
+
+    # record the wells on signal nets, whose junctions the kit's extraction leaves out
+    with open(out.with_suffix(".wells"), "w") as record:
+        for net, width, height in wells:
+            record.write(f"{net} {width * height:.2f} {2 * (width + height):.2f}\n")
+    print(f"wrote {out.with_suffix('.wells')}")
     if clashes:
         print("risers that touch:\n" + "\n".join(clashes))
         sys.exit(1)

@@ -132,7 +132,7 @@ def deck(header, cells, top, fixture, start, vdd):
         f".include {header}",
         f".include {cells}",
         f".include {top}",
-        ".param code=32 clk_start=1u",
+        ".param code=32 clk_start=1u reset_cycles=2.7",
         fixture,
         start,
         f"Vdd vdd 0 {vdd}",

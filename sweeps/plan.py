@@ -11,8 +11,8 @@ from sweeps import budget, records  # noqa: E402
 
 MISMATCH_DOC = ROOT / "doc" / "mismatch.md"
 MISMATCH_TITLE = "Mismatch sweeps"
-MISMATCH_SECTIONS = ("Offset by device group", "Common mode by device group", "Common mode under mismatch",
-                     "Loop under mismatch", "Settling at the trim code ends")
+MISMATCH_SECTIONS = ("Untrimmed offset", "Offset by device group", "Common mode by device group",
+                     "Common mode under mismatch", "Loop under mismatch", "Settling at the trim code ends")
 MISMATCH_INTRO = (
     "This record holds the longer sweeps of the filter's blocks, which run outside CI. The first four sections use "
     "the kit's mismatch models, which ngspice reads when the corner library is a `_mismatch` one, with fixed seeds. "
@@ -40,6 +40,7 @@ LABELS = {
 }
 
 OFFSET_GROUPS_CORNER = "tt"
+OFFSET_SIGMA_POINT = ("tt", 1.1, 27)
 CM_GROUPS_CORNER = "slow_cold"
 CM_COUPLING_POINT = ("fast_hot", 1.3, 70)
 COMMON_MODE_DOC = ROOT / "doc" / "common-mode.md"
@@ -163,7 +164,13 @@ def write(arguments):
             raise records.MeasureError("margin-loads needs --netlists")
         print(" ".join(budget.write_netlists(arguments.netlists, arguments.rundir)))
         return
-    if target == "offset-groups":
+    if target == "offset-sigma":
+        corner, vdd, temp = OFFSET_SIGMA_POINT
+        body = records.offset_sigma(arguments.rundir, pinned_folder(corner, vdd, temp), LABELS[corner],
+                                    arguments.command)
+        records.write_section(arguments.doc or MISMATCH_DOC, MISMATCH_TITLE, "Untrimmed offset", body,
+                               MISMATCH_INTRO, MISMATCH_SECTIONS)
+    elif target == "offset-groups":
         body = records.offset_groups(arguments.rundir, OFFSET_GROUPS_CORNER, arguments.command)
         records.write_section(arguments.doc or MISMATCH_DOC, MISMATCH_TITLE, "Offset by device group", body,
                                MISMATCH_INTRO, MISMATCH_SECTIONS)
@@ -213,7 +220,7 @@ def write(arguments):
         records.progress(f"wrote {path}")
 
 
-TARGETS = ("offset-groups", "cm-groups", "cm-coupling", "cm-mismatch", "loop-point", "loop-mismatch", "held-offset-caps",
+TARGETS = ("offset-sigma", "offset-groups", "cm-groups", "cm-coupling", "cm-mismatch", "loop-point", "loop-mismatch", "held-offset-caps",
            "settle-trim-codes", "crossings", "margin-points", "margin-loads", "margin-budget")
 ONLY_PRINT = ("loop-point", "margin-points", "margin-loads")
 
