@@ -23,8 +23,8 @@ Rt3 t3s t3 10k
 Rt4 t4s t4 10k
 Rt5 t5s t5 10k
 
-* reset from a driver on the filter's own supply, released 2.7 cycles after the clock starts
-.param rst_end={clk_start+2.7u}
+* reset from a driver on the filter's own supply, released reset_cycles after the clock starts
+.param rst_end={clk_start+reset_cycles*1u}
 Brst rsts 0 v=v(vddpin)*(1-min(1,max(0,(time-rst_end)/2n)))
 Rrst rsts rst 10k
 

@@ -1,6 +1,6 @@
 rajah offset bench: inputs at the common mode
 .include $ROOT/spice/rajah.sp
-.param code=32 clk_start=1u
+.param code=32 clk_start=1u reset_cycles=2.7
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/start.sp
 

@@ -18,9 +18,9 @@ from measure.wave import MeasureError, ngspice, open_run, read  # noqa: E402
 UNTRIMMED_AT = {"corner": "tt", "vdd": 1.1, "temp": 27.0}
 TRIM_VDD = 1.1
 TRAN_CODE = trimbench.MIDDLE
-CLOCK_START = 1e-6
-CYCLES = 45
-FIT_START = 10
+CLOCK_START = 0.5e-6
+CYCLES = 30
+FIT_START = 3
 WAVES = "untrimmed.txt"
 COLUMNS = ["v(outp)", "v(outn)", "v(xdut.ph2)"]
 
@@ -130,9 +130,9 @@ def tran_deck(header, netlist):
         f".include {netlist}",
         ".option rshunt=1e11",
         f".include {ROOT / 'spice' / 'rajah.sp'}",
-        f".param code={TRAN_CODE} clk_start={CLOCK_START:g}",
+        f".param code={TRAN_CODE} clk_start={CLOCK_START:g} reset_cycles=-2 out1_start=0 out3_start=0",
         f".include {ROOT / 'benches' / 'fixture.sp'}",
-        f".include {ROOT / 'benches' / 'start.sp'}",
+        f".include {ROOT / 'benches' / 'state.sp'}",
         "",
         "Vdd vdd 0 {vdd}",
         "",

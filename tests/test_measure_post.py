@@ -107,17 +107,17 @@ def garble(path, how):
 
 # Response bench
 
-RESPONSE_STOP = 133e-6
+RESPONSE_STOP = response.CLOCK_START + (response.LAST_CYCLE + 1.6) * PERIOD
 
 
 def response_input(t):
-    tone = np.where(t >= 10.2e-6, 0.2 * np.sin(2 * math.pi * 5e3 * (t - 10.2e-6)), 0.0)
-    step = 0.2 * np.clip((t - 30.2e-6) / 2e-9, 0, 1)
+    tone = np.where(t >= 0.7e-6, 0.2 * np.sin(2 * math.pi * 5e3 * (t - 0.7e-6)), 0.0)
+    step = 0.2 * np.clip((t - 18.7e-6) / 2e-9, 0, 1)
     return tone + step
 
 
 def write_response(path, model, swap_input=False):
-    clock_start = 1e-6
+    clock_start = response.CLOCK_START
     t = time_grid(clock_start, RESPONSE_STOP, 20e-9)
     ph2_spans = on_spans(clock_start, RESPONSE_STOP, "ph2")
 
@@ -223,7 +223,10 @@ def test_response_runs_as_a_module(tmp_path):
 
 # Settle bench
 
-SETTLE_STOP = 77e-6
+# The record ends before ph1 of the cycle after the last judged one completes.
+SETTLE_STOP = settle.CLOCK_START + (settle.LAST_CYCLE + 1.45) * PERIOD
+FIRST = settle.FIRST_CYCLE
+LAST_PH1 = LAST_PH2 = settle.LAST_CYCLE
 
 
 def settle_finals(count, reach_cycle):
@@ -235,9 +238,9 @@ def settle_finals(count, reach_cycle):
     return finals
 
 
-def write_settle(path, taus, offsets, reach=(30, 30, 62), early_tau=120e-9, early_offset=0.1):
+def write_settle(path, taus, offsets, reach=(8, 8, 15), early_tau=120e-9, early_offset=0.1):
     """Write a settle run; taus and offsets hold one entry an op-amp, each a number or one value a cycle."""
-    clock_start = 1e-6
+    clock_start = settle.CLOCK_START
     t = time_grid(clock_start, SETTLE_STOP, 2e-9)
     columns = {"time": t,
                "v(xdut.ph1)": phase_wave(t, clock_start, SETTLE_STOP, "ph1", VDD),
@@ -253,12 +256,13 @@ def write_settle(path, taus, offsets, reach=(30, 30, 62), early_tau=120e-9, earl
         tau = np.broadcast_to(np.asarray(taus[index], dtype=float), (len(spans),))
         cm_offsets = np.array(np.broadcast_to(np.asarray(offsets[index], dtype=float), (len(spans),)))
 
-        # Make cycles before 10 settle slowly at full scale with a large common-mode error: they must be ignored.
-        finals[:10] = 0.5
-        cm_offsets[:10] = early_offset
-        positive, negative = amplifier(t, spans[10:], finals[10:], tau[10:], cm_offsets[10:])
-        early_p, early_n = amplifier(t, spans[:10], finals[:10], early_tau, cm_offsets[:10])
-        early = t < spans[10][0]
+        # Make the cycles before the first judged one settle slowly at full scale with a large common-mode
+        # error: they must be ignored.
+        finals[:FIRST] = 0.5
+        cm_offsets[:FIRST] = early_offset
+        positive, negative = amplifier(t, spans[FIRST:], finals[FIRST:], tau[FIRST:], cm_offsets[FIRST:])
+        early_p, early_n = amplifier(t, spans[:FIRST], finals[:FIRST], early_tau, cm_offsets[:FIRST])
+        early = t < spans[FIRST][0]
         positive[early], negative[early] = early_p[early], early_n[early]
         columns[names[index][0]], columns[names[index][1]] = positive, negative
     wave.write(path, columns)
@@ -290,16 +294,16 @@ def test_settle_picks_the_worst_op_amp(tmp_path, monkeypatch, capsys, taus, offs
     assert figures["settle_ns"] == pytest.approx(45e-9 * math.log(1000) * 1e9, abs=0.5)
     assert figures["cm_error_mv"] == pytest.approx(20.0, abs=0.01)
 
-    # ph1 of cycles 30 to 75 and ph2 of cycles 30 to 74 or 62 to 74
-    assert figures["phases_so1"] == 46
-    assert figures["phases_so2"] == 45
-    assert figures["phases_so3"] == 13
+    # ph1 and ph2 of cycles 8 to 24, or 15 to 24
+    assert figures["phases_so1"] == LAST_PH1 - 8 + 1
+    assert figures["phases_so2"] == LAST_PH2 - 8 + 1
+    assert figures["phases_so3"] == LAST_PH2 - 15 + 1
 
 
-@pytest.mark.parametrize("slow_cycle", [35, 68])
+@pytest.mark.parametrize("slow_cycle", [9, LAST_PH2 - 1])
 def test_settle_picks_the_slowest_phase(tmp_path, monkeypatch, capsys, slow_cycle):
     # One 60 ns phase among 30 ns ones, early or late in the run
-    taus = np.full(76, 30e-9)
+    taus = np.full(LAST_PH1 + 1, 30e-9)
     taus[slow_cycle] = 60e-9
     write_settle(str(tmp_path / "settle.txt"), (30e-9, taus, 30e-9), (0.0, 0.0, 0.0))
     status, figures, log = run_post(settle, tmp_path, monkeypatch, capsys)
@@ -318,16 +322,16 @@ def test_settling_band_follows_the_final_value(final):
     assert measured == pytest.approx(tau * math.log(1000), abs=0.2e-9)
 
 
-def test_settle_averages_the_common_mode_from_cycle_10(tmp_path, monkeypatch, capsys):
-    # SO1 alternates 4 mV and 16 mV from cycle to cycle and SO3 sits 6 mV low, after 100 mV before cycle 10.
-    cycles = np.arange(76)
+def test_settle_averages_the_common_mode_from_the_first_judged_cycle(tmp_path, monkeypatch, capsys):
+    # SO1 alternates 4 mV and 16 mV from cycle to cycle and SO3 sits 6 mV low, after 100 mV before them.
+    cycles = np.arange(LAST_PH1 + 1)
     so1 = np.where(cycles % 2, 0.016, 0.004)
     write_settle(str(tmp_path / "settle.txt"), (30e-9, 30e-9, 30e-9), (so1, 0.0, -0.006))
     status, figures, log = run_post(settle, tmp_path, monkeypatch, capsys)
     assert status == 0, log
 
-    # ph1 of cycles 10 to 75 and ph2 of cycles 10 to 74 are averaged
-    assert figures["cm_end_so1_mv"] == pytest.approx(1e3 * np.mean(so1[10:76]), abs=1e-3)
+    # ph1 and ph2 from the first judged cycle to the end are averaged
+    assert figures["cm_end_so1_mv"] == pytest.approx(1e3 * np.mean(so1[FIRST:LAST_PH1 + 1]), abs=1e-3)
     assert figures["cm_end_so2_mv"] == pytest.approx(0.0, abs=1e-3)
     assert figures["cm_end_so3_mv"] == pytest.approx(-6.0, abs=1e-3)
     assert figures["cm_error_so1_mv"] == pytest.approx(expected_cm(0.016), abs=0.01)
@@ -357,7 +361,7 @@ def test_cm_end_needs_a_phase_inside_the_record():
 
 
 def test_settle_fails_without_a_full_scale_phase(tmp_path, monkeypatch, capsys):
-    write_settle(str(tmp_path / "settle.txt"), (30e-9, 45e-9, 35e-9), (0.0, 0.0, 0.0), reach=(30, 30, 80))
+    write_settle(str(tmp_path / "settle.txt"), (30e-9, 45e-9, 35e-9), (0.0, 0.0, 0.0), reach=(8, 8, 30))
     status, figures, log = run_post(settle, tmp_path, monkeypatch, capsys)
     assert status == 1
     assert "so3: no on phase" in log
@@ -387,7 +391,8 @@ def test_settle_fails_at_the_wrong_supply(tmp_path, monkeypatch, capsys):
 
 # Startup bench
 
-STARTUP_STOP = 44.2e-6
+STARTUP_STOP = 24.2e-6
+LAST_REPORTED = startup.REPORTED_CYCLES[-1]
 GROUND_LEVELS = {"vg1": (0.2, 1e-3), "vg2": (0.25, 0.5e-3), "vg3": (0.3, 0.2e-3)}
 
 
@@ -430,15 +435,16 @@ def test_startup_figures(tmp_path, monkeypatch, capsys, offsets, worst):
     assert figures["cm_error_mv"] == pytest.approx(expected_cm(offsets[worst]), abs=0.01)
     for ground, (base, slope) in GROUND_LEVELS.items():
         assert figures[f"{ground}_cm10_mv"] == pytest.approx(1e3 * (base + 10 * slope), abs=1e-6)
-        assert figures[f"{ground}_cm40_mv"] == pytest.approx(1e3 * (base + 40 * slope), abs=1e-6)
+        assert figures[f"{ground}_cm{LAST_REPORTED}_mv"] == pytest.approx(1e3 * (base + LAST_REPORTED * slope),
+                                                                         abs=1e-6)
 
 
-def test_startup_needs_cycle_40(tmp_path, monkeypatch, capsys):
-    # A record that stops at 43 us holds ph2 of cycles 0 to 38 only.
-    write_startup(str(tmp_path / "startup.txt"), (0.0, 0.0, 0.0), stop=43e-6)
+def test_startup_needs_the_last_reported_cycle(tmp_path, monkeypatch, capsys):
+    # A record that stops at 23 us holds ph2 of cycles 0 to 18 only.
+    write_startup(str(tmp_path / "startup.txt"), (0.0, 0.0, 0.0), stop=23e-6)
     status, figures, log = run_post(startup, tmp_path, monkeypatch, capsys)
     assert status == 1
-    assert "before cycle 40" in log
+    assert f"before cycle {LAST_REPORTED}" in log
 
 
 def test_startup_checks_the_supply(tmp_path, monkeypatch, capsys):

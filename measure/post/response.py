@@ -11,11 +11,12 @@ from measure.wave import MeasureError
 
 COLUMNS = ["v(sp)", "v(sn)", "v(outp)", "v(outn)", "v(xdut.ph1)", "v(xdut.ph2)", "v(xdut.ph2e)",
            "v(xdut.out1p)", "v(xdut.out1n)"]
-CLOCK_START = 1e-6
-FIT_START = 30
-LAST_CYCLE = 130
+CLOCK_START = 0.5e-6
+FIT_START = 3
+LAST_CYCLE = 66
 TONE = 5e3
-TONE_CYCLES = 100
+# the cycles after the step
+TONE_CYCLES = 48
 
 
 def sequences(data, vdd, clock_start=CLOCK_START):
@@ -46,7 +47,7 @@ def tone_gain(x, y, poles=(), frequency=TONE, clock=fit.CLOCK):
     basis = np.column_stack([np.ones(len(n)), np.cos(w * n), np.sin(w * n)])
     amplitudes = []
     for sequence, extra in ((x, ()), (y, poles)):
-        # Fit the decaying step response of the output as well, because 100 cycles hold only half a
+        # Fit the decaying step response of the output as well, because the record holds only part of a
         # period of the tone and a constant cannot separate the two.
         columns = [basis]
         for pole in extra:

@@ -10,9 +10,10 @@ from measure.wave import MeasureError
 
 COLUMNS = ["v(xdut.ph1)", "v(xdut.ph2)", "v(xdut.out1p)", "v(xdut.out1n)", "v(xdut.out2p)",
            "v(xdut.out2n)", "v(outp)", "v(outn)"]
-CLOCK_START = 1e-6
-FIRST_CYCLE = 10
-LAST_CYCLE = 70
+CLOCK_START = 0.5e-6
+# The deck starts from design values, and the first three cycles let every held charge take its level.
+FIRST_CYCLE = 3
+LAST_CYCLE = 24
 # SO2's feedback capacitor is twice its input capacitor, so its output swings half as far as out1 and out3.
 FULL_SCALE = {"so1": 0.4, "so2": 0.2, "so3": 0.4}
 # The first stage starts up to 40 ns into the phase and an underdamped phase still rings 200 ns in, so the

@@ -11,7 +11,7 @@ COLUMNS = ["v(vdd)", "v(xdut.ph1)", "v(xdut.ph2)", "v(xdut.out1p)", "v(xdut.out1
            "v(xdut.vg2n)", "v(xdut.vg3p)", "v(xdut.vg3n)"]
 CLOCK_START = 3e-6
 FIRST_CYCLE = 10
-REPORTED_CYCLES = (10, 40)
+REPORTED_CYCLES = (10, 20)
 VIRTUAL_GROUNDS = {"vg1": "so1", "vg2": "so2", "vg3": "so3"}
 
 
