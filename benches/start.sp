@@ -11,9 +11,9 @@
 .nodeset v(xdut.ph2)={vdd} v(xdut.ph2b)=0 v(xdut.ph2e)={vdd} v(xdut.ph2d)={vdd}
 
 * clock generator requests and delayed returns
-.nodeset v(xdut.xclk.clk_i)=0 v(xdut.xclk.clkb_i)={vdd} v(xdut.xclk.clk_rc)={vdd} v(xdut.xclk.clk_d)=0
-.nodeset v(xdut.xclk.req1b)={vdd} v(xdut.xclk.fb1_rc)=0 v(xdut.xclk.fb1)=0
-.nodeset v(xdut.xclk.req2)={vdd} v(xdut.xclk.fb2_rc)={vdd} v(xdut.xclk.fb2b)=0
+.nodeset v(xdut.xclk.clk_i)=0 v(xdut.xclk.clkb_i)={vdd}
+.nodeset v(xdut.xclk.req1)=0 v(xdut.xclk.req1_late)=0 v(xdut.xclk.fb1)=0
+.nodeset v(xdut.xclk.req2)={vdd} v(xdut.xclk.req2_late)={vdd} v(xdut.xclk.fb2)={vdd}
 
 * SO1 off, outputs at VDD
 .nodeset v(xdut.out1p)={vdd} v(xdut.out1n)={vdd}
