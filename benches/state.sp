@@ -12,6 +12,11 @@
 .nodeset v(xdut.ph1)=0 v(xdut.ph1b)={vdd} v(xdut.ph1e)=0
 .nodeset v(xdut.ph2)={vdd} v(xdut.ph2b)=0 v(xdut.ph2e)={vdd} v(xdut.ph2d)={vdd}
 
+* clock generator requests and delayed returns
+.nodeset v(xdut.xclk.clk_i)=0 v(xdut.xclk.clkb_i)={vdd}
+.nodeset v(xdut.xclk.req1)=0 v(xdut.xclk.req1_late)=0 v(xdut.xclk.fb1)=0
+.nodeset v(xdut.xclk.req2)={vdd} v(xdut.xclk.req2_late)={vdd} v(xdut.xclk.fb2)={vdd}
+
 * SO1 off, out1 of the last ph1 held on Cint1
 .nodeset v(xdut.out1p)={vdd} v(xdut.out1n)={vdd}
 .ic v(xdut.xso1.o1p)={0.32+vdd/2} v(xdut.xso1.o1n)={0.32+vdd/2}
