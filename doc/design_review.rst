@@ -295,9 +295,9 @@ extracted. Each case names the run that shows it on the extraction.
        1.55 mV at ff, 1.3 V, 70 C (``make cm-coupling``), and at turn-on ``on`` steps by VDD.
      - serious
      - The ``cmfb`` and ``on`` spines sit apart, with empty tracks beside ``cmfb``. The extraction gives 5.0 fF from
-       ``cmfb`` to ``on``,
-       most of it the Cls row's TopMetal1 strap over its own bottom plate, and every Cs row carries the same strap
-       over its plate, so Cls against the two Cs keeps its ratio.
+       ``cmfb`` to ``on``, most of it the Cls row's TopMetal1 strap over its own bottom plate, against 6.5 fF and
+       8.4 fF from ``cmfb`` to the outputs. The straps therefore do not keep Cls against the two Cs: Cls falls about
+       7.7 fF short, a few mV of level at 1.3 V, which the extraction carries into every filter bench (T5 below).
      - ``settle`` and ``startup`` of ``signoff/rajah.toml`` at every corner on the extraction (``cm_turn_on``,
        ``startup``).
    * - L4. The input pair's offset. A gradient across the pair, or edge effects on its outer fingers, adds offset

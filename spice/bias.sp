@@ -5,7 +5,7 @@
 * Every mirror is built from equal fingers, because narrow devices in this kit carry visibly less current
 * per micron than wide ones. nMOS finger 0.5u/4u carries 0.125 uA, pMOS tail finger 2u/2u 0.5 uA, by ratio.
 * At tt, 1.1 V, 27 C the mirrors run about 16% over that (sweeps/bias_op.sp): vbt 1.16 uA, vbt1 0.88 uA,
-* vcmi 1.78 uA, itrim 0.38 uA. vbp carries 6.47 uA there and follows the drivers over corners.
+* vcmi 1.78 uA, itrim 1.22 uA. vbp carries 6.47 uA there and follows the drivers over corners.
 
 * reference diode, 1 uA in
 XMn0 iref iref vss vss sg13_lv_nmos w=4u l=4u ng=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -29,17 +29,34 @@ XMn3 vbp o1r nsw vss sg13_lv_nmos w=3.875u l=1u ng=5 as=1.3175p ad=1.3175p ps=9.
 XMn3s nsw vdd vss vss sg13_lv_nmos w=6.25u l=0.13u ng=5 as=2.125p ad=2.125p ps=14.2u pd=14.2u
 XMpp vbp vbp vdd vdd sg13_lv_pmos w=15u l=1u ng=3 as=5.1p ad=5.1p ps=30.68u pd=30.68u
 
-* itrim, 0.375 uA in 20 DAC units, 18.75 nA each
+* itrim, 1.25 uA into 16 fingers of 1u/14.3u, each carrying four DAC units of 19 nA
+* The diode's fingers are a quarter of the unit's length, so its gate adds 1.7 pF where full-length fingers
+* would add 27 pF, and its 1.25 uA gives the 27 pF line a time constant near 2 us. The fingers are 14.3u
+* rather than a quarter of 56u long to set the LSB back to that of the 2u/16u units. 1.875 uA gave 1.4 us
+* but left 1.3 uA of the supply limit.
 * A cascode holds XMn4's drain near the reference diode's. Left on itrim, the drain followed VDD and
 * raised the trim step by 10% from 0.95 V to 1.3 V.
-XMn4 ntc iref vss vss sg13_lv_nmos w=1.5u l=4u ng=3 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMn4c itrim ncas ntc vss sg13_lv_nmos w=1.5u l=4u ng=3 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMu itrim itrim vdd vdd sg13_lv_pmos w=40u l=16u ng=20 as=13.6p ad=13.6p ps=80.7u pd=80.7u
+XMn4 ntc iref vss vss sg13_lv_nmos w=5u l=4u ng=10 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMn4c itrim ncas ntc vss sg13_lv_nmos w=5u l=4u ng=10 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMu itrim itrim vdd vdd sg13_lv_pmos w=16u l=14.3u ng=16 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * DAC cascode bias, two stacked diodes on about 40 nA
+* The diodes are 1u wide to put ntc 70 mV lower than 0.5u ones did: the moderate-inversion units hold itrim
+* at 0.41 V at ss, 0.95 V, 0 C, and XMn4c keeps 0.2 V there.
 XMcb ncas vbt vdd vdd sg13_lv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMct ncas ncas nmid vss sg13_lv_nmos w=0.5u l=16u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMcd nmid nmid vss vss sg13_lv_nmos w=0.5u l=16u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMct ncas ncas nmid vss sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMcd nmid nmid vss vss sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* itrim start-up aid
+* itrim starts near VDD, and XMn4 alone brings it down in about 3 us. While XMus (twelve units) carries
+* less than XMn4s's 0.125 uA, that is below about half its final current, aid stays low and XMusw pulls
+* itrim down through 100 kOhm. Settled, aid sits near VDD and the aid draws only XMn4s's current. The
+* resistor keeps pull on a DC path: with an nMOS sink on iref in its place, the trim bench's operating
+* point hit a singular matrix in gmin stepping.
+XMus aid itrim vdd vdd sg13_lv_pmos w=3u l=14u ng=3 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMn4s aid iref vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMusw itrim aid pull itrim sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRpull pull vss vss rppd w=0.5u l=190u
 
 * vcmi, 1.5 uA in 133 kOhm of rppd
 XMpc vcmi vbt vdd vdd sg13_lv_pmos w=6u l=2u ng=3 as=2.04p ad=2.04p ps=12.68u pd=12.68u

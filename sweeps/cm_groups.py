@@ -29,6 +29,7 @@ BIAS_GROUPS = {
     "XMcb": "itrim mirror",
     "XMct": "itrim mirror",
     "XMcd": "itrim mirror",
+    "XRpull": "itrim mirror",
     "XMpc": "vcmi source",
     "XRc": "vcmi source",
     "XMpo": "first-stage replica",

@@ -105,7 +105,7 @@ CROSSING_FIGURES = (
     ("bias", "bias_op", "i_vbt1_ua", 0.70, 1.05, BIAS + ", 0.88 uA at tt"),
     ("bias", "bias_op", "i_vcmi_ua", 1.42, 2.14, BIAS + ", 1.78 uA at tt"),
     ("bias", "bias_op", "i_replica1_ua", 1.89, 2.84, BIAS + ", 2.37 uA at tt"),
-    ("bias", "bias_op", "i_itrim_ua", 0.30, 0.45, BIAS + ", 0.38 uA at tt"),
+    ("bias", "bias_op", "i_itrim_ua", 0.98, 1.47, BIAS + ", 1.22 uA at tt"),
     ("bias", "bias_op", "vds_xmn4c_v", 0.15, None, BIAS + ", itrim cascode in saturation"),
     ("so_opamp", "loop", "pm_diff_deg", 55, None, SPEC),
     ("so_opamp", "loop", "pm_cm_deg", 55, None, SPEC),

@@ -46,8 +46,10 @@ are at the left end of each row. The tail-node capacitor (14 um by 14 um) is the
 
 The Miller and Cs rows place the two sides' units side by side along the array's height, which cancels a gradient
 across the array's width but leaves the sides' centroids one row apart along its height. The common-mode level
-depends on Cls against Cs + Cs, and every one of those rows carries the same TopMetal1 strap, so the strap's own
-capacitance scales all three together.
+depends on Cls against Cs + Cs. The three rows carry the same TopMetal1 strap, but the strap does not keep the
+ratio. Extracted, `cmfb` couples 5.0 fF to `on`, which adds to Cls, and 6.5 fF and 8.4 fF to the outputs, which add
+to the two Cs, so Cls falls about 7.7 fF short of half of the two Cs together. At 1.1 V that lowers the turn-on
+level by about 4 mV. The filter's benches simulate the extraction, so their common-mode figures include it.
 
 ## Extracted capacitance
 
