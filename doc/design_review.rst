@@ -326,3 +326,70 @@ extracted. Each case names the run that shows it on the extraction.
        missed at ss, 0.95 V, 0 C (32.3 mV), and stays in ``signoff/pending``.
      - ``settle`` and ``startup`` of ``signoff/rajah.toml`` on the extraction. Failure note "Turn-on delay
        stretched by the drawn wiring".
+
+Review of the drawn op-amp
+--------------------------
+
+The drawn op-amp was read at the clean-clone run of its first landing, with cases that the configuration never
+runs (other mismatch draws on the extraction). Each finding names the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1. The schematic was not what is drawn. The layout draws each load as two half-width fingers, the
+       schematic and the bias cell's replica as one, and LVS sums parallel widths. The replica then no longer
+       set the level the sinks need: ``cm_turn_on`` read 32.3 mV at ss, 0.95 V, 0 C on the extraction.
+     - serious
+     - The loads are written with two fingers in ``spice/so_opamp.sp`` and in the replica, every replica device
+       keeps its op-amp device's finger (``doc/replica.md``), and ``make extract`` stops when a drawn device's
+       finger width, length or count differs from the schematic's. ``cm_turn_on`` reads 7.5 mV there.
+     - ``tests/test_replica.py``, ``tests/test_merge_fingers.py``, and ``settle`` and ``startup`` of
+       ``signoff/rajah.toml`` at the 12 points on the extraction. Failure note "Turn-on delay stretched by the
+       drawn wiring".
+   * - T2. The common mode under mismatch missed on the extraction (``settle`` 32.7 to 51.9 mV in four draws at
+       ss, 0.95 V, 0 C), and its pending row quoted the schematic.
+     - serious
+     - The T1 mend. ``make cm-mismatch`` reruns on the extraction.
+     - ``make cm-mismatch`` (``doc/mismatch.md``) and the ``cm-mismatch`` row of ``signoff/pending``.
+   * - T3. The trim had no margin: the largest step was 0.7986 mV against 0.8 mV, the mid-code DNL reached
+       0.204 LSB, and the range covered 3.81 sigma of the untrimmed offset.
+     - serious
+     - The DAC's units are 1u/56u in moderate inversion with a faster ``itrim`` reference and a start-up aid: the
+       mid-code DNL is 0.032 LSB sigma and the largest step 0.749 mV at the 12 points. The untrimmed sigma is
+       about 5.3 mV over 60 draws, and the range of 20.4 mV covers about 3.8 sigma. Wider pairs and larger loads
+       cost SO3 4 to 12 deg of phase margin for 5 to 11% less op-amp offset, so none stayed, and the goal stays
+       listed.
+     - ``trim`` at the 12 points and the goal ``trim_range_in_sigma``, ``make offset-sigma`` (``doc/mismatch.md``).
+       Failure notes "Larger trim units slowed the trim current at power-up" and "Trim range short of four sigma
+       of the untrimmed offset".
+   * - T4. CI had no room for the model and the trim confirmations: 17,260 CPU-seconds in the present benches.
+     - serious
+     - ``settle``, ``response``, ``supply`` and the trim transient start from design values
+       (``benches/state.sp``) and run only the cycles their figures need, and ``startup`` ends at cycle 20. A
+       44-MOS clock generator was built and dropped, because its rppd delays stopped filter transients.
+     - The README's CPU table and ``doc/cpu-budget.md``. Failure notes "Four lost cycles after a start from design
+       values" and "Clock generator with rppd delays stops the filter transient".
+   * - T5. The layout note said that the TopMetal1 straps keep Cls against the two Cs. Extracted, ``cmfb`` couples
+       5.0 fF to ``on`` and 6.5 fF and 8.4 fF to the outputs.
+     - minor
+     - The layout note and L3 give the extracted couplings. The extraction carries the effect into every bench.
+     - ``doc/so_opamp-layout.md``.
+   * - T6. The kit's Magic deck extracts no well junction, so the pair's own well on ``tsrc`` was in neither
+       netlist.
+     - minor
+     - ``make extract`` adds an estimate from the kit's NWell-to-substrate diode model (``tools/well_cap.py``,
+       94.6 fF at 0.75 V for 960 um2 and 137 um of edge).
+     - ``tests/test_well_cap.py``; every filter bench simulates the merged extraction with it.
+   * - T7. The finger merge merged devices of unequal width into equal fingers, and its test asserted it.
+     - minor
+     - The merge keys on finger width, and the test asserts that a wider finger on the same nets stays apart.
+     - ``tests/test_merge_fingers.py``.
+   * - T8. The cell is 33,828 um2 for about 8,000 um2 of devices, because the capacitor array sits above the rows.
+     - minor
+     - None. A compact floorplan is later work, and the layout note records the area and the reason.
+     - ``so_opamp.area_um2`` of ``signoff run signoff/so_opamp.toml``.

@@ -14,11 +14,13 @@ MISMATCH_TITLE = "Mismatch sweeps"
 MISMATCH_SECTIONS = ("Untrimmed offset", "Offset by device group", "Common mode by device group",
                      "Common mode under mismatch", "Loop under mismatch", "Settling at the trim code ends")
 MISMATCH_INTRO = (
-    "This record holds the longer sweeps of the filter's blocks, which run outside CI. The first four sections use "
-    "the kit's mismatch models, which ngspice reads when the corner library is a `_mismatch` one, with fixed seeds. "
-    "The last runs the settle bench at the ends of the trim code. You run each with its make target "
-    "(`make offset-groups`, `make cm-groups`, `make cm-mismatch`, `make loop-mismatch`, `make settle-trim-codes`). "
-    "A target rewrites only its own section, and each section names the command and the seeds that made it."
+    "This record holds the longer sweeps of the filter's blocks, which run outside CI. The first five sections "
+    "use the kit's mismatch models, which ngspice reads when the corner library is a `_mismatch` one, with fixed "
+    "seeds. The last runs the settle bench at the ends of the trim code. You run each with its make target (`make"
+    " offset-sigma`, `make offset-groups`, `make cm-groups`, `make cm-mismatch`, `make loop-mismatch`, `make "
+    "settle-trim-codes`). A target rewrites only its own section, and each section names the command, the seeds "
+    "and the view (schematic or extracted op-amp) that made it. The device-group sections come from the "
+    "schematic, whose instance names they read."
 )
 
 LAYOUT_DOC = ROOT / "doc" / "layout-budget.md"

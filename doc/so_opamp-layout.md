@@ -34,6 +34,13 @@ that their Metal4 stubs to the spines never share a height with a channel track.
 capacitor group, each row one Metal5 bottom plate under a TopMetal1 strap that joins the units' top plates. Its pins
 are at the left end of each row. The tail-node capacitor (14 um by 14 um) is the top row.
 
+## Area
+
+The cell measures 33,828 um2, of which the transistors, resistors and MIM capacitors take about 8,000 um2. The
+resistors and the capacitor array sit above the ten rows, so that their Metal4 stubs never share a height with a
+channel track, and every net reaches them on a long Metal5 spine. That floorplan was chosen to keep the routing
+simple and the quiet nets apart, not for area. It meets every row, and a compact floorplan is later work.
+
 ## Matching
 
 | Devices | Arrangement |
