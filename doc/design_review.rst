@@ -323,7 +323,7 @@ extracted. Each case names the run that shows it on the extraction.
      - The nMOS half of the logic sits upside down under the pMOS half, which keeps d1, d2 and late at 17 to 23 fF,
        and the inverters are 1.5 um long instead of 3 um. ``ond`` rises 20.9 ns after ``on`` at ss, 0.95 V, 0 C and
        9.7 ns at ff, 1.3 V, 70 C on the extraction (43 and 22 ns with 3 um devices). ``cm_turn_on`` is still
-       missed at ss, 0.95 V, 0 C (32.3 mV), and stays in ``signoff/pending``.
+       missed at ss, 0.95 V, 0 C (32.3 mV) until the replica takes the loads' two fingers (T1 below).
      - ``settle`` and ``startup`` of ``signoff/rajah.toml`` on the extraction. Failure note "Turn-on delay
        stretched by the drawn wiring".
 
@@ -361,7 +361,7 @@ runs (other mismatch draws on the extraction). Each finding names the fix and th
      - serious
      - The DAC's units are 1u/56u in moderate inversion with a faster ``itrim`` reference and a start-up aid: the
        mid-code DNL is 0.032 LSB sigma and the largest step 0.749 mV at the 12 points. The untrimmed sigma is
-       about 5.3 mV over 60 draws, and the range of 20.4 mV covers about 3.8 sigma. Wider pairs and larger loads
+       5.39 mV over 60 draws, and the range of 20.4 mV covers 3.78 sigma there (4.16 on the sign-off's 20 draws). Wider pairs and larger loads
        cost SO3 4 to 12 deg of phase margin for 5 to 11% less op-amp offset, so none stayed, and the goal stays
        listed.
      - ``trim`` at the 12 points and the goal ``trim_range_in_sigma``, ``make offset-sigma`` (``doc/mismatch.md``).

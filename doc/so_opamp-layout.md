@@ -3,7 +3,7 @@
 The switched op-amp is drawn by `layout/so_opamp.py`, a `klayout.db` script that places the kit's PCells one at a
 time and wires them. `make layout` writes `build/layout/so_opamp.gds`, which is never committed. The cell measures
 159.7 um by 211.8 um (33 828 um2, the `so_opamp.area_um2` figure of `signoff run signoff/so_opamp.toml` in the CI run of
-commit 1a63baf).
+commit 01ac69b).
 
 ![so_opamp layout](so_opamp_layout.png)
 
@@ -61,7 +61,8 @@ level by about 4 mV. The filter's benches simulate the extraction, so their comm
 ## Extracted capacitance
 
 Magic extracts capacitance only (`parasitics = "c"`). The table gives the total parasitic capacitance on each net of
-the extracted op-amp of commit 1a63baf (Magic's netlist, `make extract`), summed by `tools/net_caps.py`. The
+the extracted op-amp of commit 1a63baf (Magic's netlist, `make extract`; the drawing has not changed since), summed by
+`tools/net_caps.py`. The
 schematic carries no wire load inside the op-amp, so its estimate for these nets is zero. The filter's top level keeps
 its own estimates for the undrawn nets between the blocks (30 fF on each op-amp output and 15 fF on each virtual
 ground, `spice/rajah.sp`), because those wires run between the op-amps and the capacitor arrays, which are not drawn.
@@ -87,9 +88,9 @@ as the schematic has them, and both configurations simulate that netlist (`extra
 `signoff/rajah.toml`, which signoff matches against the schematic). On the first layout the merged netlist gave SO3
 59.42 deg at ss, 1.3 V, 0 C against 58.99 deg from Magic's own.
 
-SO3's differential phase margin in its own feedback network spans 61.98 deg (ff, 1.3 V, 0 C) to 70.20 deg on the
-extraction (`loop` bench of `signoff/so_opamp.toml`, CI run of 1a63baf), against 62.76 deg to 67.93 deg on the
-schematic (CI run of 02fd6a3). The first
+SO3's differential phase margin in its own feedback network spans 62.11 deg (ff, 1.3 V, 0 C) to 70.45 deg on the
+extraction (`loop` bench of `signoff/so_opamp.toml`, CI run of 01ac69b), against 62.76 deg to 67.93 deg on the
+schematic of the previous issue (CI run of 02fd6a3). The first
 draft had lost 5.4 deg, because o1p and o1n ran on adjacent tracks and spines next to outp (failure note
 "First-stage outputs on adjacent tracks").
 
@@ -97,3 +98,14 @@ The turn-on delay moved most. The wiring on the delay inverters' nodes tripled t
 0.95 V, 0 C, which put the common mode over its limit there. The inverters are now 1.5 um long instead of 3 um,
 and `ond` rises 20.9 ns after `on` at ss, 0.95 V, 0 C and 9.7 ns at ff, 1.3 V, 70 C on the extraction (failure note
 "Turn-on delay stretched by the drawn wiring").
+
+The loads moved the common mode. The layout draws each load as two half-width fingers, and the schematic and the
+bias cell's replica now give them the same two fingers (`doc/replica.md`), because the half-width fingers need
+another gate voltage for the same current and the replica must set the level that the op-amp's sinks need. LVS
+sums parallel widths and cannot see this, so `make extract` compares each drawn device's finger width, length and
+count with the schematic's and stops on a difference.
+
+The kit's Magic deck extracts no well junction, so `make extract` adds one capacitor for the pair's own well on
+`tsrc` (960 um2 and 137 um of edge, whose size the layout script writes beside the GDS). `tools/well_cap.py` takes
+its value from the kit's NWell-to-substrate junction at 0.75 V of reverse bias, the pair's source level in the on
+phase at tt: 94.6 fF, an estimate that the `so_opamp.wiring_fF` figure includes.

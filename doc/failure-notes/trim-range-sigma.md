@@ -1,8 +1,10 @@
 # Trim range short of four sigma of the untrimmed offset
 
-On the extracted op-amp the trim range covers 3.84 sigma of the untrimmed output offset over the 20 draws of the
-sign-off (`offset_untrimmed` 5.31 mV, `trim_range` 20.39 mV, trim bench at tt, 1.1 V, 27 C), against the goal of
-four. Another 38 draws gave 5.36 mV, so the draws are not unlucky: the sigma is about 5.3 mV.
+On the extracted op-amp the trim range covers 3.78 sigma of the untrimmed output offset over 60 draws (`make
+offset-sigma`, 5.39 mV sigma, 20.37 mV of range, trim bench at tt, 1.1 V, 27 C), against the goal of four. The
+sign-off's own 20 draws give 4.91 mV and 4.16 sigma in the CI run, so the goal passes there. Before the trim DAC
+gained its start-up aid, the same 20 seeds fell on other devices and gave 5.31 mV and 3.84 sigma. Sets of 20 draws
+spread from 4.27 mV to 6.07 mV (`doc/mismatch.md`), so the goal in CI holds by the draws, not by design.
 
 Cause: every op-amp's input offset reaches the output with a weight of about three. A 1 mV source in series with
 each op-amp's input in turn moved the filter's settled output offset by 3.04 mV (SO1), 3.44 mV (SO2) and 3.02 mV

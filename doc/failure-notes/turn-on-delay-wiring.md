@@ -51,3 +51,11 @@ half-width fingers carry a different current per micron from the single 3u and 2
 replica in the bias cell, so the replica no longer sets the level that the op-amp's sinks need. The mend is to
 give the replica's loads (`XMldo`, `XMlxo`) the same two fingers as the drawn loads. It is not in the tree yet,
 because it moves every figure of the filter and needs its own CI run.
+
+## Fix
+
+The loads are written with two fingers in `spice/so_opamp.sp`, and the replica's `XMldo` and `XMlxo` take the same
+two fingers (`doc/replica.md`). In the CI run of commit 01ac69b `cm_turn_on` reads 7.5 mV at ss, 0.95 V, 0 C
+(32.3 mV before) and 16.7 mV at worst (ff, 1.3 V, 70 C), and `startup` 10.5 mV there and 15.9 mV at worst. The
+drivers' gates now sit where the narrower load fingers put them, so the output stages carry more current, and the
+supply at tt, 1.0 V rose from 90.5 uA to 96.7 uA before the trim DAC's change (97.8 uA after it).
