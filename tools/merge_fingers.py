@@ -65,15 +65,18 @@ def finger_width(params):
     return round(value(params["w"]) / fingers(params) * 1e6 / 0.005) * 0.005
 
 
-def devices(text):
-    """Return every MOS of a netlist as (name, (drain, gate, source, bulk), model, params)."""
-    found = []
-    for line in joined(text.splitlines()):
+def indexed_devices(lines):
+    """Yield (line index, device) for every MOS among joined netlist lines."""
+    for index, line in enumerate(lines):
         if line[:1].lower() == "x":
             device = parse_mos(line)
             if device is not None:
-                found.append(device)
-    return found
+                yield index, device
+
+
+def devices(text):
+    """Return every MOS of a netlist as (name, (drain, gate, source, bulk), model, params)."""
+    return [device for _, device in indexed_devices(joined(text.splitlines()))]
 
 
 def shape(device):
@@ -89,17 +92,15 @@ def compare(merged_text, schematic_text):
     Devices are matched by model and nets. A dummy whose terminals all sit on one net has no schematic
     device and is skipped.
     """
-    drawn = {}
-    for device in devices(merged_text):
-        _, nodes, _, _ = device
-        if len(set(nodes[:3])) == 1:
-            continue
-        key, size = shape(device)
-        drawn.setdefault(key, []).append((device[0], size))
-    written = {}
-    for device in devices(schematic_text):
-        key, size = shape(device)
-        written.setdefault(key, []).append((device[0], size))
+    def by_shape(text):
+        found = {}
+        for device in devices(text):
+            if len(set(device[1][:3])) > 1:
+                key, size = shape(device)
+                found.setdefault(key, []).append((device[0], size))
+        return found
+
+    drawn, written = by_shape(merged_text), by_shape(schematic_text)
 
     problems = []
     for key in sorted(set(drawn) | set(written), key=str):
@@ -126,12 +127,7 @@ def merge(text):
     groups = {}
     order = []
     before = 0
-    for index, line in enumerate(lines):
-        if not line[:1].lower() == "x":
-            continue
-        device = parse_mos(line)
-        if device is None:
-            continue
+    for index, device in list(indexed_devices(lines)):
         before += 1
         name, (drain, gate, source, bulk), model, params = device
         key = (model.lower(), gate, bulk, frozenset((drain, source)), value(params["l"]), finger_width(params))
