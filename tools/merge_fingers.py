@@ -92,15 +92,16 @@ def compare(merged_text, schematic_text):
     Devices are matched by model and nets. A dummy whose terminals all sit on one net has no schematic
     device and is skipped.
     """
-    def by_shape(text):
+    def by_shape(text, skip_dummies):
         found = {}
         for device in devices(text):
-            if len(set(device[1][:3])) > 1:
-                key, size = shape(device)
-                found.setdefault(key, []).append((device[0], size))
+            if skip_dummies and len(set(device[1][:3])) == 1:
+                continue
+            key, size = shape(device)
+            found.setdefault(key, []).append((device[0], size))
         return found
 
-    drawn, written = by_shape(merged_text), by_shape(schematic_text)
+    drawn, written = by_shape(merged_text, True), by_shape(schematic_text, False)
 
     problems = []
     for key in sorted(set(drawn) | set(written), key=str):
