@@ -164,8 +164,10 @@ built from the op-amp's own load devices and load switch. The output sources' `v
 at that first-stage replica's level, so the sources carry 5/3 of the drivers' current at every corner and the sinks
 keep 41 to 46% of it.
 
-Hold `rst` high at power-up. While it is high, each virtual ground is tied to `vcmi` in its own op-amp's on phase,
-so the integrators start empty. Release it after the clock has run for two cycles or more.
+Hold `rst` high at power-up. While it is high, each virtual ground is tied to `vcmi` in its own op-amp's on phase.
+SO1 has no feedback while `rst` is high, so it integrates its own offset and the trim current, and the filter
+starts from a state that depends on the code and on how long `rst` is held. Release it after the clock has run for
+two cycles or more, and let the output settle with the filter's own time constant after release before you read it.
 
 Drive `iref` with 1 uA into the pin. The trim code is offset binary: codes 31 and 32 straddle zero, and a high
 bit steers its current into the side of SO1's input pair that moves the output down.
